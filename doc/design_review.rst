@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began, by hand calculation only. A second reading of the plan raised two more cases (SR1, SR2). Each case below was worked through the plan, and each holds a fix and the bench or part that covers it. Where that part is not built yet, the case stands on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Start-up at ss_hot, range A, code 31, full-scale tail. The supply ramp couples on-state switch nodes up through their MIMs, and the 20 kohm off-state bias alone takes 20 to 60 ns to pull them down, so the tank starts in the wrong band and t90 exceeds 20 ns.
+     - high
+     - An nfet_01v8 pull-down on every switch node, gated by its control bit (4 um on the range pair, 1 um on bits 3 and 4, minimum below). res_high_po sets the off-state bias only. t90 is the last entry of the envelope into +/-10 % of its final mean, with the kick after the tail current is up.
+     - startup bench at every corner (row startup), which also prints the range-pair switch-node voltage 5 ns after the ramp (goal below 0.1 V); whole bench (rows oscillates, oscillates_typ).
+   * - DR2
+     - gm_margin at ss_hot, range A code 31: a 64 um pair gives a ratio of about 2.0 before mismatch.
+     - high
+     - Pair W = 128 um (32 x 4 um) at L = 0.15 um. The extra capacitance comes out of the fixed MIM.
+     - margin bench, ss_hot, 30 seeds (row gm_margin); startup at ss_hot.
+   * - DR3
+     - ff_cold, range B code 0, full-scale tail: about 1 V single-ended swing puts 2.7 V across a DC-coupled varactor and an off switch biased at vdd.
+     - high
+     - Varactor gates AC-coupled through cap_mim_m3_1 and biased at vbias (about 0.7 vdd). Off-state switch nodes biased at vbias from inverters supplied by vbias. The tail code is the amplitude calibration, with a datasheet table of the code that holds 0.45 to 0.6 V.
+     - stress make target at ff_cold (not built yet, pending).
+   * - DR4
+     - A tail MSB short by one finger or one unit moves no row, so a planted fault of that size is never caught.
+     - medium
+     - The planted tail fault builds the MSB from 4 units instead of 8, which lowers the ss_hot swing below 0.4 V.
+     - faults check of ``signoff run`` (fault tail_msb_short, fails spec:swing).
+   * - DR5
+     - A configuration of kind models has no DRC or LVS, and leaf blocks alone leave the tank rails between blocks unextracted.
+     - medium
+     - The core is drawn as one Magic cell, listed with its layout, with its own configuration of kind analog.
+     - layout and the core's analog configuration (not built yet, pending).
+   * - DR6
+     - Cap corners move a bank unit +16/-15 % and ss raises junction capacitance 15 %, so range B's top at ss_hot lands near 3.187 GHz.
+     - medium
+     - Typical spans widened to 2.28 to 2.74 GHz (A) and 2.63 to 3.43 GHz (B), bank span 0.64 pF.
+     - tuning bench at every corner (model, not built yet, pending); kvco and whole on transistors at every corner.
+   * - DR7
+     - The model's frequency leaves out the coil's series resistance and the swing dependence of the pair and varactor capacitance, about 1 % together.
+     - medium
+     - f = sqrt(1/(L C) - (Rs/L)^2)/(2 pi), with the core's capacitance tabulated against amplitude from a driven-sine run.
+     - agreement bench (not built yet, pending).
+   * - DR8
+     - About 80 minutes of CPU for the plan's transients, 40 minutes on 2 cores.
+     - medium
+     - Frequency benches start from the operating point with a kick and measure 20 cycles after 5 ns. swing runs at ss_hot only.
+     - timed single-core run of the longest bench in the design notes; per-bench times in the sign-off report.
+   * - DR9
+     - A kick at the end of the ramp decays before the tail current is up.
+     - low
+     - The kick comes at 5 ns, after the tail current has risen. t90 still counts from the ramp.
+     - startup bench at every corner.
+   * - SR1
+     - kvco runs at full-scale tail only. At the calibrated swing (0.45 to 0.6 V) the varactor channel is on for more of the cycle, so the gain in operation can exceed 120 MHz/V in range B at ff_cold.
+     - medium
+     - kvco also runs at a calibrated tail code of each range, and both gains are held to the kvco row.
+     - kvco bench at every corner.
+   * - SR2
+     - After a code change at ss_cold a switched-off bank node charges towards vbias through a standard pfet with almost no overdrive, taking microseconds, while the frequency drifts.
+     - medium
+     - The control inverters use pfet_01v8_lvt, so the node settles through the bias resistor alone.
+     - code-change bench at ss_cold (settling time of the range-pair node).
