@@ -3,6 +3,9 @@
 
 .param ramp=0 vt=0.9 rng=1 b0=0 b1=0 b2=0 b3=0 b4=1 t0=1 t1=1 t2=1 t3=1
 .param kick=0 tkick=5n
+* code change while running, off unless a bench sets tchange
+.param tchange=1 rngnext=1 b0next=0 b1next=0 b2next=0 b3next=0 b4next=1
+.param t0next=1 t1next=1 t2next=1 t3next=1
 
 * supply through 0.2 ohm
 vsupply supply 0 pwl(0 {vdd*(1-ramp)} 1n {vdd})
@@ -17,26 +20,26 @@ vtunesrc tunesrc 0 {vt}
 rtune tunesrc vtune 1k
 ctune vtune 0 10p
 
-* codes at CMOS levels through 1 kohm, following the supply
-vrange rangesrc 0 pwl(0 {rng*vdd*(1-ramp)} 1n {rng*vdd})
+* codes at CMOS levels through 1 kohm, following the supply, 50 ps edges
+vrange rangesrc 0 pwl(0 {rng*vdd*(1-ramp)} 1n {rng*vdd} {tchange} {rng*vdd} {tchange+50p} {rngnext*vdd})
 rrange rangesrc range 1k
-vb0 b0src 0 pwl(0 {b0*vdd*(1-ramp)} 1n {b0*vdd})
+vb0 b0src 0 pwl(0 {b0*vdd*(1-ramp)} 1n {b0*vdd} {tchange} {b0*vdd} {tchange+50p} {b0next*vdd})
 rb0 b0src b0 1k
-vb1 b1src 0 pwl(0 {b1*vdd*(1-ramp)} 1n {b1*vdd})
+vb1 b1src 0 pwl(0 {b1*vdd*(1-ramp)} 1n {b1*vdd} {tchange} {b1*vdd} {tchange+50p} {b1next*vdd})
 rb1 b1src b1 1k
-vb2 b2src 0 pwl(0 {b2*vdd*(1-ramp)} 1n {b2*vdd})
+vb2 b2src 0 pwl(0 {b2*vdd*(1-ramp)} 1n {b2*vdd} {tchange} {b2*vdd} {tchange+50p} {b2next*vdd})
 rb2 b2src b2 1k
-vb3 b3src 0 pwl(0 {b3*vdd*(1-ramp)} 1n {b3*vdd})
+vb3 b3src 0 pwl(0 {b3*vdd*(1-ramp)} 1n {b3*vdd} {tchange} {b3*vdd} {tchange+50p} {b3next*vdd})
 rb3 b3src b3 1k
-vb4 b4src 0 pwl(0 {b4*vdd*(1-ramp)} 1n {b4*vdd})
+vb4 b4src 0 pwl(0 {b4*vdd*(1-ramp)} 1n {b4*vdd} {tchange} {b4*vdd} {tchange+50p} {b4next*vdd})
 rb4 b4src b4 1k
-vt0 t0src 0 pwl(0 {t0*vdd*(1-ramp)} 1n {t0*vdd})
+vt0 t0src 0 pwl(0 {t0*vdd*(1-ramp)} 1n {t0*vdd} {tchange} {t0*vdd} {tchange+50p} {t0next*vdd})
 rt0 t0src t0 1k
-vt1 t1src 0 pwl(0 {t1*vdd*(1-ramp)} 1n {t1*vdd})
+vt1 t1src 0 pwl(0 {t1*vdd*(1-ramp)} 1n {t1*vdd} {tchange} {t1*vdd} {tchange+50p} {t1next*vdd})
 rt1 t1src t1 1k
-vt2 t2src 0 pwl(0 {t2*vdd*(1-ramp)} 1n {t2*vdd})
+vt2 t2src 0 pwl(0 {t2*vdd*(1-ramp)} 1n {t2*vdd} {tchange} {t2*vdd} {tchange+50p} {t2next*vdd})
 rt2 t2src t2 1k
-vt3 t3src 0 pwl(0 {t3*vdd*(1-ramp)} 1n {t3*vdd})
+vt3 t3src 0 pwl(0 {t3*vdd*(1-ramp)} 1n {t3*vdd} {tchange} {t3*vdd} {tchange+50p} {t3next*vdd})
 rt3 t3src t3 1k
 
 * coil outside the core, centre tap on the supply

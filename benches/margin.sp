@@ -24,7 +24,9 @@ ac lin 401 1.5g 3.5g
 let yreal = real(1/(v(tankp)-v(tankn)))
 let yimag = imag(1/(v(tankp)-v(tankn)))
 meas ac fa when yimag=0 cross=1
+set fa_hz = "$&fa"
 meas ac gon_a find yreal at=fa
+set gon_a_s = "$&gon_a"
 * tail off: what is left is the tank's own loss at the same frequency
 alterparam t0=0
 alterparam t1=0
@@ -33,8 +35,8 @@ alterparam t3=0
 reset
 ac lin 401 1.5g 3.5g
 let yreal = real(1/(v(tankp)-v(tankn)))
-meas ac goff_a find yreal at=fa
-let gm_ratio = (goff_a - gon_a)/goff_a
+meas ac goff_a find yreal at=$fa_hz
+let gm_ratio = (goff_a - $gon_a_s)/goff_a
 print gm_ratio
 
 * range B, code 0, vtune 1.6 V
@@ -54,7 +56,9 @@ ac lin 401 2.5g 4.5g
 let yreal = real(1/(v(tankp)-v(tankn)))
 let yimag = imag(1/(v(tankp)-v(tankn)))
 meas ac fb when yimag=0 cross=1
+set fb_hz = "$&fb"
 meas ac gon_b find yreal at=fb
+set gon_b_s = "$&gon_b"
 alterparam t0=0
 alterparam t1=0
 alterparam t2=0
@@ -62,8 +66,8 @@ alterparam t3=0
 reset
 ac lin 401 2.5g 4.5g
 let yreal = real(1/(v(tankp)-v(tankn)))
-meas ac goff_b find yreal at=fb
-let gm_ratio = (goff_b - gon_b)/goff_b
+meas ac goff_b find yreal at=$fb_hz
+let gm_ratio = (goff_b - $gon_b_s)/goff_b
 print gm_ratio
 .endc
 .end

@@ -158,6 +158,26 @@ def test_gain_needs_both_runs(tmp_path):
                      "--signal", "v(tankp)"))
 
 
+
+# drift
+
+@pytest.mark.parametrize("first, last", [(2.0e9, 2.02e9), (2.02e9, 2.0e9)])
+def test_drift_against_the_settled_window(tmp_path, first, last):
+    times, values = whole_cycles([(first, 0.5)] * 40 + [(last, 0.5)] * 60)
+    path = write_waveform(tmp_path / "change.txt", ["time", "v(out)"], times, values)
+    result = run("drift", path, "--signal", "v(out)", "--stop", 19e-9,
+                 "--ref-start", 21e-9, "--name", "drift_pct")
+    assert figure(result, "drift_pct") == pytest.approx(100 * abs(first - last) / last, rel=1e-2)
+
+
+def test_drift_needs_a_reference_window(tmp_path):
+    times, values = whole_cycles([(2.0e9, 0.5)] * 60)
+    path = write_waveform(tmp_path / "steady.txt", ["time", "v(out)"], times, values)
+    assert_fails(run("drift", path, "--signal", "v(out)", "--stop", 12e-9))
+    assert_fails(run("drift", path, "--signal", "v(out)", "--stop", 12e-9,
+                     "--ref-start", 25e-9))
+
+
 # amplitude
 
 def test_amplitude_of_a_sine(tmp_path):

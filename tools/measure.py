@@ -15,7 +15,7 @@ import argparse
 import math
 import sys
 
-MIN_CYCLES = {"frequency": 20, "gain": 20, "amplitude": 5, "t90": 5}
+MIN_CYCLES = {"frequency": 20, "gain": 20, "drift": 20, "amplitude": 5, "t90": 5}
 
 
 class MeasureError(Exception):
@@ -177,7 +177,8 @@ def parse_arguments(argv):
     parser.add_argument(
         "quantity", choices=sorted(MIN_CYCLES),
         help="frequency from rising zero crossings, gain as the frequency change from "
-             "FILE to --other over --low to --high, amplitude as the mean per-cycle "
+             "FILE to --other over --low to --high, drift as the frequency's distance "
+             "in percent from its value in the reference window, amplitude as the mean per-cycle "
              "(max - min) / 2, or t90, the start-up time to within the band")
     parser.add_argument("file", help="wrdata output")
     parser.add_argument("--other", help="gain: wrdata output at the --high control value")
@@ -188,6 +189,10 @@ def parse_arguments(argv):
     parser.add_argument("--minus", help="column subtracted from the signal")
     parser.add_argument("--start", type=float, help="window start in s (default: first point)")
     parser.add_argument("--stop", type=float, help="window stop in s (default: last point)")
+    parser.add_argument("--ref-start", type=float,
+                        help="drift: reference window start in s")
+    parser.add_argument("--ref-stop", type=float,
+                        help="drift: reference window stop in s (default: last point)")
     parser.add_argument("--name", help="name printed before the value (default: the quantity)")
     parser.add_argument("--scale", type=float, default=1.0,
                         help="divisor of the printed value, such as 1e9 for GHz")
@@ -217,6 +222,8 @@ def parse_arguments(argv):
             parser.error("gain needs --other, --low and --high")
         if arguments.high == arguments.low:
             parser.error("gain needs --high different from --low")
+    if arguments.quantity == "drift" and arguments.ref_start is None:
+        parser.error("drift needs --ref-start")
     return arguments
 
 
@@ -234,6 +241,15 @@ def main(argv=None):
             low = measured_frequency(arguments.file, arguments)
             high = measured_frequency(arguments.other, arguments)
             value = (high - low) / (arguments.high - arguments.low)
+        elif arguments.quantity == "drift":
+            names, columns = read_waveform(arguments.file)
+            times, values = select(names, columns, arguments.signal, arguments.minus,
+                                   arguments.start, arguments.stop)
+            early = frequency(times, values, arguments.min_cycles)
+            times, values = select(names, columns, arguments.signal, arguments.minus,
+                                   arguments.ref_start, arguments.ref_stop)
+            settled = frequency(times, values, arguments.min_cycles)
+            value = 100 * abs(early - settled) / settled
         else:
             names, columns = read_waveform(arguments.file)
             times, values = select(names, columns, arguments.signal, arguments.minus,

@@ -1,0 +1,38 @@
+buffer: clock buffer into the divider latch at 3.19 GHz
+.include ../spice/slitank_tail.spice
+.include ../spice/slitank_buffer.spice
+.include ../spice/slitank_latch_load.spice
+
+.param fin=3.19g amp=0.4
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+iref vdd iref 100u
+rref vdd iref 1meg
+
+* tail dac off; only its buffer bias is used
+xbias vdd nbias iref 0 0 0 0 vdd 0 slitank_tail
+
+* tank stand-in: 0.4 V peak a side around vdd through 200 ohm
+vinp srcp 0 sin({vdd} {amp} {fin} 0 0 0)
+vinn srcn 0 sin({vdd} {amp} {fin} 0 0 180)
+rinp srcp inp 200
+rinn srcn inn 200
+
+xdut inp inn clkp clkn nbias vdd 0 slitank_buffer
+cwireclkp clkp 0 10f
+cwireclkn clkn 0 10f
+
+* divider latch on its own supply and bias
+vlatch vddlatch 0 {vdd}
+ilatch vddlatch latchbias 100u
+xload clkp clkn latchbias vddlatch 0 slitank_latch_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clkp) v(clkn)
+tran 1p 6n 0 1p
+wrdata buffer.txt v(clkp) v(clkn)
+.endc
+.end

@@ -1,0 +1,22 @@
+codechange: range A code 31 to range B code 0 while running, frequency drift afterwards
+.include ../spice/coil.spice
+.include ../spice/slitank.spice
+.include ../spice/slitank_latch_load.spice
+.include fixture.spice
+
+.param ramp=0 vt=0.9 t0=1 t1=1 t2=1 t3=1
+.param rng=1 b0=1 b1=1 b2=1 b3=1 b4=1
+.param tchange=20n rngnext=0 b0next=0 b1next=0 b2next=0 b3next=0 b4next=0
+.param kick=20m tkick=0.2n
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tankp) v(tankn) v(xdut.xcore.xbank.rangep) v(xdut.xcore.xbank.n4p)
+* 5 ps steps: the windows are compared with each other in one run
+tran 5p 420n 0 5p
+wrdata codechange.txt v(tankp) v(tankn)
+meas tran range_node_v avg v(xdut.xcore.xbank.rangep) from=110n to=120n
+meas tran range_node_final_v avg v(xdut.xcore.xbank.rangep) from=400n to=420n
+.endc
+.end

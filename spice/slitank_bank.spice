@@ -1,0 +1,118 @@
+* slitank_bank: range-select pair, 5-bit binary bank, fixed mim pair and vbias divider
+
+.subckt slitank_bank tankp tankn range b0 b1 b2 b3 b4 vbias vdd vss
+
+* vbias divider, 0.7 vdd
+* 20 kohm total: 90 uA at 1.8 V, 4.2 kohm thevenin so vbias settles in 2 ns
+xrtop vdd vbias vss sky130_fd_pr__res_high_po_0p35 l=4.86
+xrbot vbias vss vss sky130_fd_pr__res_high_po_0p35 l=12.06
+xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* fixed mim pair, anti-parallel, trimmed to range B top
+xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+
+* range pair: on minus off 0.61 pF differential
+xcrp tankp rangep sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcrn tankn rangen sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* 600 um: ron about 1 ohm, q above 50 with the mims at 2.15 GHz
+xsr rangep range rangen vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=240
++ ad=150 as=151 pd=720 ps=723
+* 4 um pull-downs take the nodes to ground within 1 ns of the ramp
+xpdrp rangep range vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdrn rangen range vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* off-state bias at vbias, lvt pullup so the bias holds at 1.62 V and -40 C
+* 5 kohm: 2 pF of node charges past the junction clamp within 40 ns of a change;
+* the loss counts in range B only, where the tank has most margin
+xinvrp rangeb range vbias vbias sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinvrn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrbrp rangeb rangep vss sky130_fd_pr__res_high_po_0p35 l=3.97
+xrbrn rangeb rangen vss sky130_fd_pr__res_high_po_0p35 l=3.97
+
+* bank units: 2^k unit mims a side, switch 12.5 um x 2^k for q above 40
+* unit mim 4.73 um: 20.6 fF differential step with con/coff about 5
+
+* bit 0
+xc0p tankp n0p sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 m=1 mf=1
+xc0n tankn n0n sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 m=1 mf=1
+xs0 n0p b0 n0n vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 nf=5
++ ad=3.75 as=3.75 pd=18 ps=18
+xpd0p n0p b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd0n n0n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv0p n0b b0 vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv0n n0b b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrb0p n0b n0p vss sky130_fd_pr__res_high_po_0p35 l=17.45
+xrb0n n0b n0n vss sky130_fd_pr__res_high_po_0p35 l=17.45
+
+* bit 1
+xc1p tankp n1p sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 m=2 mf=2
+xc1n tankn n1n sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 m=2 mf=2
+xs1 n1p b1 n1n vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=10
++ ad=6.25 as=7.5 pd=30 ps=36
+xpd1p n1p b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd1n n1n b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv1p n1b b1 vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1n n1b b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrb1p n1b n1p vss sky130_fd_pr__res_high_po_0p35 l=17.45
+xrb1n n1b n1n vss sky130_fd_pr__res_high_po_0p35 l=17.45
+
+* bit 2
+xc2p tankp n2p sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 m=4 mf=4
+xc2n tankn n2n sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 m=4 mf=4
+xs2 n2p b2 n2n vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20
++ ad=12.5 as=13.75 pd=60 ps=66
+xpd2p n2p b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd2n n2n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv2p n2b b2 vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2n n2b b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrb2p n2b n2p vss sky130_fd_pr__res_high_po_0p35 l=17.45
+xrb2n n2b n2n vss sky130_fd_pr__res_high_po_0p35 l=17.45
+
+* bit 3
+xc3p tankp n3p sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 m=8 mf=8
+xc3n tankn n3n sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 m=8 mf=8
+xs3 n3p b3 n3n vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=40
++ ad=25 as=26.25 pd=120 ps=126
+xpd3p n3p b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd3n n3n b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv3p n3b b3 vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv3n n3b b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrb3p n3b n3p vss sky130_fd_pr__res_high_po_0p35 l=17.45
+xrb3n n3b n3n vss sky130_fd_pr__res_high_po_0p35 l=17.45
+
+* bit 4
+xc4p tankp n4p sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 m=16 mf=16
+xc4n tankn n4n sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 m=16 mf=16
+xs4 n4p b4 n4n vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=80
++ ad=50 as=51.25 pd=240 ps=246
+xpd4p n4p b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd4n n4n b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv4p n4b b4 vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv4n n4b b4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrb4p n4b n4p vss sky130_fd_pr__res_high_po_0p35 l=17.45
+xrb4n n4b n4n vss sky130_fd_pr__res_high_po_0p35 l=17.45
+.ends slitank_bank
