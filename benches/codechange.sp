@@ -1,4 +1,4 @@
-codechange: range A code 31 to range B code 0 while running, frequency drift afterwards
+codechange: range A code 31 to range B code 0 while running, against range B code 0 from rest
 .include ../spice/coil.spice
 .include ../spice/slitank.spice
 .include ../spice/slitank_latch_load.spice
@@ -12,11 +12,24 @@ codechange: range A code 31 to range B code 0 while running, frequency drift aft
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tankp) v(tankn) v(xdut.xcore.xbank.rangep) v(xdut.xcore.xbank.n4p)
-* 5 ps steps: the windows are compared with each other in one run
-tran 5p 420n 0 5p
+save v(tankp) v(tankn) v(xdut.xcore.xbank.rangep)
+
+* 5 ps steps in both runs, so their frequencies compare
+tran 5p 230n 0 5p
 wrdata codechange.txt v(tankp) v(tankn)
-meas tran range_node_v avg v(xdut.xcore.xbank.rangep) from=110n to=120n
-meas tran range_node_final_v avg v(xdut.xcore.xbank.rangep) from=400n to=420n
+meas tran range_node_v avg v(xdut.xcore.xbank.rangep) from=210n to=220n
+
+* range B code 0 with its nodes at their bias from the start
+alterparam rng=0
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=0
+alterparam b4=0
+alterparam tchange=1
+reset
+tran 5p 20n 0 5p
+wrdata codechange_static.txt v(tankp) v(tankn)
+meas tran range_node_final_v avg v(xdut.xcore.xbank.rangep) from=10n to=20n
 .endc
 .end

@@ -48,20 +48,39 @@ foreach rng 1 0
   if code < 1
     let code = 1
   end
-  let bit3 = floor(code/8)
-  let bit2 = floor((code - 8*bit3)/4)
-  let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
-  let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
-  let cal_code = code
+  * up to two corrections from runs at mid tune
+  repeat 2
+    let bit3 = floor(code/8)
+    let bit2 = floor((code - 8*bit3)/4)
+    let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
+    let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
+    set code = "$&code"
+    set bit3 = "$&bit3"
+    set bit2 = "$&bit2"
+    set bit1 = "$&bit1"
+    set bit0 = "$&bit0"
+    alterparam t3=$bit3
+    alterparam t2=$bit2
+    alterparam t1=$bit1
+    alterparam t0=$bit0
+    alterparam vt=0.9
+    reset
+    tran 2p 15n 0 2p
+    meas tran top max v(tankp) from=10n to=15n
+    meas tran bottom min v(tankp) from=10n to=15n
+    let code = floor($code*0.525/((top - bottom)/2) + 0.5)
+    if code > 15
+      let code = 15
+    end
+    if code < 1
+      let code = 1
+    end
+    if code = $code
+      break
+    end
+  end
+  let cal_code = $code
   print cal_code
-  set bit3 = "$&bit3"
-  set bit2 = "$&bit2"
-  set bit1 = "$&bit1"
-  set bit0 = "$&bit0"
-  alterparam t3=$bit3
-  alterparam t2=$bit2
-  alterparam t1=$bit1
-  alterparam t0=$bit0
 
   alterparam vt=0.2
   reset

@@ -3,10 +3,11 @@
 .subckt slitank_bank tankp tankn range b0 b1 b2 b3 b4 vbias vdd vss
 
 * vbias divider, 0.7 vdd
-* 20 kohm total: 90 uA at 1.8 V, 4.2 kohm thevenin so vbias settles in 2 ns
-xrtop vdd vbias vss sky130_fd_pr__res_high_po_0p35 l=4.86
-xrbot vbias vss vss sky130_fd_pr__res_high_po_0p35 l=12.06
-xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* 10 kohm total, 180 uA at 1.8 V: after a code change it charges every
+* switched-off node back to vbias, and its droop also moves the varactor
+xrtop vdd vbias vss sky130_fd_pr__res_high_po_0p35 l=2.17
+xrbot vbias vss vss sky130_fd_pr__res_high_po_0p35 l=5.76
+xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * fixed mim pair, anti-parallel, trimmed to range B top
 xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
@@ -26,8 +27,8 @@ xpdrn rangen range vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 * off-state bias at vbias, lvt pullup so the bias holds at 1.62 V and -40 C
 * 5 kohm: 2 pF of node charges past the junction clamp within 40 ns of a change;
 * the loss counts in range B only, where the tank has most margin
-xinvrp rangeb range vbias vbias sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinvrp rangeb range vbias vbias sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=3
++ ad=2.32 as=3.48 pd=9.16 ps=13.74
 xinvrn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrbrp rangeb rangep vss sky130_fd_pr__res_high_po_0p35 l=3.97
@@ -93,8 +94,8 @@ xpd3p n3p b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd3n n3n b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv3p n3b b3 vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv3p n3b b3 vbias vbias sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv3n n3b b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrb3p n3b n3p vss sky130_fd_pr__res_high_po_0p35 l=17.45
@@ -109,8 +110,8 @@ xpd4p n4p b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd4n n4n b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv4p n4b b4 vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv4p n4b b4 vbias vbias sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinv4n n4b b4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrb4p n4b n4p vss sky130_fd_pr__res_high_po_0p35 l=17.45

@@ -170,6 +170,19 @@ def test_drift_against_the_settled_window(tmp_path, first, last):
     assert figure(result, "drift_pct") == pytest.approx(100 * abs(first - last) / last, rel=1e-2)
 
 
+@pytest.mark.parametrize("first, last", [(3.0e9, 3.03e9), (3.03e9, 3.0e9)])
+def test_drift_against_another_run(tmp_path, first, last):
+    times, values = whole_cycles([(first, 0.5)] * 40)
+    early = write_waveform(tmp_path / "change.txt", ["time", "v(out)"], times, values)
+    times, values = whole_cycles([(last, 0.5)] * 40)
+    settled = write_waveform(tmp_path / "static.txt", ["time", "v(out)"], times, values)
+    result = run("drift", early, "--other", settled, "--signal", "v(out)",
+                 "--ref-start", 0, "--name", "drift_pct")
+    assert figure(result, "drift_pct") == pytest.approx(100 * abs(first - last) / last, rel=1e-2)
+    assert_fails(run("drift", early, "--other", tmp_path / "absent.txt", "--signal", "v(out)",
+                     "--ref-start", 0))
+
+
 def test_drift_needs_a_reference_window(tmp_path):
     times, values = whole_cycles([(2.0e9, 0.5)] * 60)
     path = write_waveform(tmp_path / "steady.txt", ["time", "v(out)"], times, values)

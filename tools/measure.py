@@ -178,10 +178,12 @@ def parse_arguments(argv):
         "quantity", choices=sorted(MIN_CYCLES),
         help="frequency from rising zero crossings, gain as the frequency change from "
              "FILE to --other over --low to --high, drift as the frequency's distance "
-             "in percent from its value in the reference window, amplitude as the mean per-cycle "
+             "in percent from its value in the reference window (of --other if given), "
+             "amplitude as the mean per-cycle "
              "(max - min) / 2, or t90, the start-up time to within the band")
     parser.add_argument("file", help="wrdata output")
-    parser.add_argument("--other", help="gain: wrdata output at the --high control value")
+    parser.add_argument("--other", help="gain: wrdata output at the --high control value; "
+                        "drift: wrdata output that holds the reference window")
     parser.add_argument("--low", type=float, help="gain: control value of FILE")
     parser.add_argument("--high", type=float, help="gain: control value of --other")
     parser.add_argument("--signal", required=True,
@@ -246,6 +248,8 @@ def main(argv=None):
             times, values = select(names, columns, arguments.signal, arguments.minus,
                                    arguments.start, arguments.stop)
             early = frequency(times, values, arguments.min_cycles)
+            if arguments.other is not None:
+                names, columns = read_waveform(arguments.other)
             times, values = select(names, columns, arguments.signal, arguments.minus,
                                    arguments.ref_start, arguments.ref_stop)
             settled = frequency(times, values, arguments.min_cycles)
