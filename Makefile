@@ -12,7 +12,7 @@ all:
 test: pytest signoff pending
 
 pytest:
-	python3 -m pytest -q tests
+	python3 -m pytest -q -p no:cacheprovider tests
 
 signoff:
 	@set -e; for config in $(CONFIGS); do \

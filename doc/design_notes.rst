@@ -3,6 +3,11 @@ Design notes
 
 Each entry is a failure met while building the oscillator, with its cause and its fix. Figures come from ``signoff sim signoff/slitank.toml BENCH --corner CORNER`` on the schematic unless stated otherwise.
 
+Ports
+-----
+
+The bank makes vbias and the varactor uses it, so slitank_bank has a vbias port, and slitank_core has an nbias port that carries the tail cell's buffer bias to the buffer. The architecture's port lists leave both out. The buffer bias leaves the reference through 2 kohm, so the pair's tail ripple, coupled back through the DAC gates, stays off the buffer's tail.
+
 Tank capacitance
 ----------------
 
@@ -26,9 +31,11 @@ The first swing bench held vtune at 0.9 V for all three bank codes. It read 0.55
 Bank bias after a code change
 -----------------------------
 
-The code-change bench switches range A code 31 to range B code 0 at 20 ns, at ss_cold, and compares the frequency in a later window with the one settled after 380 ns. With 1 um lvt pull-ups in the control inverters, 20 kohm on the range-pair nodes and a 20 kohm vbias divider, the range-pair node was still at 0.17 V 90 ns after the change (1.10 V settled), and the frequency was 0.76 % off 100 ns after it. Two effects held the nodes down. An off node rides on about 0.8 of the tank swing, so while its DC level is low its junctions conduct on the negative peaks and clamp it near ground until the bias current outgrows the rectified current. The divider, with 4.2 kohm at its tap, drooped from 1.12 to 0.84 V while it charged about 8 pC into the switched nodes, and the varactor gates followed it. The range-pair nodes now take 5 kohm from a 12 um lvt pull-up, bits 3 and 4 have 2 and 4 um pull-ups, and the divider is 10 kohm with a 0.8 pF MIM at its tap. The node reaches 1.089 V 190 ns after the change, and the frequency is 0.030 % from its settled value 200 ns after it, against the 0.1 % of the code_settle row. The 5 kohm resistors load the tank only in range B, where the range switch is off and the margin is largest. The divider adds 90 uA.
+The code-change bench switches range A code 31 to range B code 0 at 20 ns, at ss_cold. Its first form compared the frequency 100 ns after the change with the frequency 380 ns after it. With 1 um lvt pull-ups in the control inverters, 20 kohm on the range-pair nodes and a 20 kohm vbias divider, the range-pair node was still at 0.17 V 90 ns after the change (1.10 V settled), and the frequency was 0.76 % off 100 ns after it. Two effects held the nodes down. An off node rides on about 0.8 of the tank swing, so while its DC level is low its junctions conduct on the negative peaks and clamp it near ground until the bias current outgrows the rectified current. The divider, with 4.2 kohm at its tap, drooped from 1.12 to 0.84 V while it charged about 8 pC into the switched nodes, and the varactor gates followed it.
 
-With standard pfet_01v8 pull-ups in place of the lvt ones, and every other size as now, the same bench gives the figures in the review table (case SR2).
+The range-pair nodes now take 5 kohm from a 12 um lvt pull-up, bits 3 and 4 have 2 and 4 um pull-ups, and the divider is 10 kohm with a 0.8 pF MIM at its tap. The node reaches 1.089 V 190 ns after the change. The 5 kohm resistors load the tank only in range B, where the range switch is off and the margin is largest. The divider adds 90 uA.
+
+A copy with standard pfet_01v8 pull-ups showed that the bench's first form could not see a slow drift, because its reference window had not settled either: it read 0.043 % while the node was still at 0.25 V 380 ns after the change. The reference is now a second run that starts range B code 0 from its operating point, with every node at its bias. Against it the pfet_01v8 copy is 1.49 % off 200 ns after the change, and the design is within 0.002 %.
 
 Noise estimate
 --------------
@@ -38,4 +45,4 @@ ngspice gives the kit's res_high_po no thermal noise in .noise, because its resi
 Bench CPU time
 --------------
 
-The longest bench is codechange, a 420 ns transient with 5 ps steps. One run at ss_cold on one core took the time given below, measured with ``time signoff sim signoff/slitank.toml codechange --corner ss_cold`` (ngspice runs one thread). The whole ``signoff run`` on 8 workers spent 101 s on the spec check and 23 s on the faults check.
+The longest bench is kvco, with up to six 15 ns transients in each range (full scale at both tune ends, up to two calibration runs, the calibrated code at both tune ends). One run at ss_cold took 56 s on one core, measured with ``time signoff sim signoff/slitank.toml kvco --corner ss_cold`` (signoff runs ngspice on one thread). The code-change bench, a 230 ns and a 20 ns transient with 5 ps steps, took 34 s at ss_cold. A whole ``signoff run`` with 8 workers took 92 s for the spec check and 21 s for the faults check, well inside the 30 minutes that CI aims at on 2 cores.

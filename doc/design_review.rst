@@ -16,7 +16,7 @@ The plan was reviewed against the specification before design work began, by han
      - Start-up at ss_hot, range A, code 31, full-scale tail. The supply ramp couples on-state switch nodes up through their MIMs, and the 20 kohm off-state bias alone takes 20 to 60 ns to pull them down, so the tank starts in the wrong band and t90 exceeds 20 ns.
      - high
      - An nfet_01v8 pull-down on every switch node, gated by its control bit (4 um on the range pair, 1 um on bits 3 and 4, minimum below). res_high_po sets the off-state bias only. t90 is the last entry of the envelope into +/-10 % of its final mean, with the kick after the tail current is up.
-     - startup bench at every corner (row startup), which also prints the range-pair switch-node voltage 5 ns after the ramp (goal below 0.1 V); whole bench (rows oscillates, oscillates_typ).
+     - startup bench at every corner (row startup), which also prints the range-pair switch-node voltage 5 ns after the ramp (project row range_node, at most 0.1 V); whole bench (rows oscillates, oscillates_typ).
    * - DR2
      - gm_margin at ss_hot, range A code 31: a 64 um pair gives a ratio of about 2.0 before mismatch.
      - high
@@ -58,12 +58,12 @@ The plan was reviewed against the specification before design work began, by han
      - The kick comes at 5 ns, after the tail current has risen. t90 still counts from the ramp.
      - startup bench at every corner.
    * - SR1
-     - kvco runs at full-scale tail only. At the calibrated swing (0.45 to 0.6 V) the varactor channel is on for more of the cycle, so the gain in operation can exceed 120 MHz/V in range B at ff_cold.
+     - kvco ran at full-scale tail only. At the calibrated swing (0.45 to 0.6 V) the varactor channel is on for more of the cycle, so the gain in operation is higher than at full scale and could pass 120 MHz/V in range B at ff_cold.
      - medium
-     - kvco also runs at a calibrated tail code of each range, and both gains are held to the kvco row.
-     - kvco bench at every corner.
+     - kvco also runs at the calibrated tail code of each range, found in the bench from the full-scale swing and corrected at mid tune. At ff_cold the range B gain rises from 84 to 95 MHz/V at the calibrated code (kvco bench at ff_cold in ``signoff run``, schematic), so the case holds in direction, and the gain stays inside the kvco row.
+     - kvco bench at every corner, four values each (row kvco).
    * - SR2
-     - After a code change at ss_cold a switched-off bank node charges towards vbias through a standard pfet with almost no overdrive, taking microseconds, while the frequency drifts.
+     - After a change from range A code 31 to range B code 0 at ss_cold, the switched-off nodes charge towards vbias through pull-ups with almost no overdrive. With standard pfet_01v8 pull-ups the range-pair node is still at 0.07 V 200 ns after the change, and the frequency is 1.49 % low (``signoff sim signoff/slitank.toml codechange --corner ss_cold`` on a copy with pfet_01v8, schematic). No other bench changed a code.
      - medium
-     - The control inverters use pfet_01v8_lvt, so the node settles through the bias resistor alone.
-     - code-change bench at ss_cold (settling time of the range-pair node).
+     - pfet_01v8_lvt pull-ups in the control inverters (12 um on the range pair, 4 and 2 um on bits 4 and 3), 5 kohm bias resistors on the range-pair nodes and a 10 kohm vbias divider. The settling time after a code change is specified as 200 ns to within 0.1 % of the frequency reached from rest.
+     - codechange bench at ss_cold (project row code_settle, at most 0.1 %).
