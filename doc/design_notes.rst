@@ -8,6 +8,11 @@ Ports
 
 The bank makes vbias and the varactor uses it, so slitank_bank has a vbias port, and slitank_core has an nbias port that carries the tail cell's buffer bias to the buffer. The architecture's port lists leave both out. The buffer bias leaves the reference through 2 kohm, so the pair's tail ripple, coupled back through the DAC gates, stays off the buffer's tail.
 
+Starting the frequency benches
+------------------------------
+
+The frequency benches (kvco, swing, codechange, noise) start from the operating point and a differential kick of 20 mA for 100 ps, which leaves about 1 V across the tank, close to the running swing. An .ic on the tank nodes would do the same for the tank, but it would also move the switch nodes and varactor gates behind their MIMs away from their bias, and those settle through the bias resistors over tens of ns.
+
 Tank capacitance
 ----------------
 
