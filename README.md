@@ -50,8 +50,8 @@ The whole bench also prints the running frequencies at bank code 16 and vtune 0.
 | iref | input | 100 uA reference current into the tail DAC |
 | range | input | 1 selects range A, 0 range B |
 | b0 to b4 | input | bank code, 0 is the highest frequency of a range |
-| t0 to t3 | input | tail code, 15 is full scale (8 mA) |
-| clkp, clkn | output | CML clock to the divider, about 0.6 V peak differential |
+| t0 to t3 | input | tail code, 15 is full scale, 16/3 of iref a unit (7.8 mA at tt from an .op of the tail cell with its output at 0.75 V, schematic) |
+| clkp, clkn | output | CML clock to the divider, 500 to 620 mV peak differential (buffer bench, schematic) |
 
 Codes are static CMOS levels. The coil's centre tap goes to vdd.
 
