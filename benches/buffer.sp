@@ -24,7 +24,8 @@ cwireclkp clkp 0 10f
 cwireclkn clkn 0 10f
 
 * divider latch on its own supply and bias
-vlatch vddlatch 0 {vdd}
+vlatch latchsupply 0 {vdd}
+rlatch latchsupply vddlatch 0.2
 ilatch vddlatch latchbias 100u
 xload clkp clkn latchbias vddlatch 0 slitank_latch_load
 

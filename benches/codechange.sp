@@ -19,7 +19,8 @@ tran 5p 230n 0 5p
 wrdata codechange.txt v(tankp) v(tankn)
 meas tran range_node_v avg v(xdut.xcore.xbank.rangep) from=210n to=220n
 
-* range B code 0 with its nodes at their bias from the start
+* range B code 0 from rest, over the same time: the bias network also drifts for
+* about 100 ns after the kick, so only the same window of both runs compares
 alterparam rng=0
 alterparam b0=0
 alterparam b1=0
@@ -28,8 +29,8 @@ alterparam b3=0
 alterparam b4=0
 alterparam tchange=1
 reset
-tran 5p 20n 0 5p
+tran 5p 230n 0 5p
 wrdata codechange_static.txt v(tankp) v(tankn)
-meas tran range_node_final_v avg v(xdut.xcore.xbank.rangep) from=10n to=20n
+meas tran range_node_final_v avg v(xdut.xcore.xbank.rangep) from=210n to=220n
 .endc
 .end

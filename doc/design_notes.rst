@@ -40,7 +40,14 @@ The code-change bench switches range A code 31 to range B code 0 at 20 ns, at ss
 
 The range-pair nodes now take 5 kohm from a 12 um lvt pull-up, bits 3 and 4 have 2 and 4 um pull-ups, and the divider is 10 kohm with a 0.8 pF MIM at its tap. The node reaches 1.089 V 190 ns after the change. The 5 kohm resistors load the tank only in range B, where the range switch is off and the margin is largest. The divider adds 90 uA.
 
-A copy with standard pfet_01v8 pull-ups showed that the bench's first form could not see a slow drift, because its reference window had not settled either: it read 0.043 % while the node was still at 0.25 V 380 ns after the change. The reference is now a second run that starts range B code 0 from its operating point, with every node at its bias. Against it the pfet_01v8 copy is 1.49 % off 200 ns after the change, and the design is within 0.002 %.
+A copy with standard pfet_01v8 pull-ups showed that the bench's first form could not see a slow drift, because its reference window had not settled either: it read 0.043 % while the node was still at 0.25 V 380 ns after the change. The reference became a second run that starts range B code 0 from its operating point, measured 10 to 20 ns after its kick.
+
+That reference was still wrong. With the row run at every corner instead of ss_cold alone, ff_cold read 0.105 % although the range-pair node had settled, and the from-rest run itself fell from 3.4633 to 3.4613 GHz within its first 20 ns. Once the tank swings, the bias network behind the MIMs takes about 100 ns to settle in any run. The from-rest run now lasts 230 ns like the change run, and both are measured from 220 to 230 ns, so only the code change differs. The row now holds at every corner. The design reads 0.018 % (tt), 0.034 % (ss_hot), 0.031 % (ss_cold) and 0.005 % (ff_cold), and the pfet_01v8 copy 1.46 % at ss_cold (``signoff sim signoff/slitank.toml codechange`` at each corner, schematic, before the latch-load change below).
+
+Divider latch load
+------------------
+
+The latch load first had 3 um latch pairs. A hand run of the buffer bench at tt with the latch outputs saved showed the copy sitting balanced (0 V differential on the slave), so it loaded the buffer as an idle latch rather than a running divide-by-two. The pairs lacked the loop gain to regenerate at 0.3 mA into 600 ohm. With 8 um pairs the slave output toggles at 1.592 GHz from a 3.19 GHz clock in the same run, with no initial condition.
 
 Noise estimate
 --------------
@@ -50,4 +57,4 @@ ngspice gives the kit's res_high_po no thermal noise in .noise, because its resi
 Bench CPU time
 --------------
 
-The longest bench is kvco, with up to six 15 ns transients in each range (full scale at both tune ends, up to two calibration runs, the calibrated code at both tune ends). One run at ss_cold took 56 s on one core, measured with ``time signoff sim signoff/slitank.toml kvco --corner ss_cold`` (signoff runs ngspice on one thread). The code-change bench, a 230 ns and a 20 ns transient with 5 ps steps, took 34 s at ss_cold. A whole ``signoff run`` with 8 workers took 92 s for the spec check and 21 s for the faults check, well inside the 30 minutes that CI aims at on 2 cores.
+The kvco bench has up to six 15 ns transients in each range (full scale at both tune ends, up to two calibration runs, the calibrated code at both tune ends). One run at ss_cold took 56 s on one core, measured with ``time signoff sim signoff/slitank.toml kvco --corner ss_cold`` (signoff runs ngspice on one thread). The code-change bench, two 230 ns transients with 5 ps steps, took 57 s at ss_cold measured the same way, and is now the longest. A whole ``signoff run`` with 8 workers took 92 s for the spec check and 21 s for the faults check, well inside the 30 minutes that CI aims at on 2 cores.

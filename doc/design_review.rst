@@ -63,7 +63,7 @@ The plan was reviewed against the specification before design work began, by han
      - kvco also runs at the calibrated tail code of each range, found in the bench from the full-scale swing and corrected at mid tune. At ff_cold the range B gain rises from 84 to 95 MHz/V at the calibrated code (kvco bench at ff_cold in ``signoff run``, schematic), so the case holds in direction, and the gain stays inside the kvco row.
      - kvco bench at every corner, four values each (row kvco).
    * - SR2
-     - After a change from range A code 31 to range B code 0 at ss_cold, the switched-off nodes charge towards vbias through pull-ups with almost no overdrive. With standard pfet_01v8 pull-ups the range-pair node is still at 0.07 V 200 ns after the change, and the frequency is 1.49 % low (``signoff sim signoff/slitank.toml codechange --corner ss_cold`` on a copy with pfet_01v8, schematic). No other bench changed a code.
+     - After a change from range A code 31 to range B code 0 at ss_cold, the switched-off nodes charge towards vbias through pull-ups with almost no overdrive. With standard pfet_01v8 pull-ups the range-pair node is still at 0.07 V 200 ns after the change, and the frequency is 1.49 % low (codechange bench at ss_cold on a copy with pfet_01v8, schematic; 1.46 % against the bench's present reference). No other bench changed a code.
      - medium
-     - pfet_01v8_lvt pull-ups in the control inverters (12 um on the range pair, 4 and 2 um on bits 4 and 3), 5 kohm bias resistors on the range-pair nodes and a 10 kohm vbias divider. The settling time after a code change is specified as 200 ns to within 0.1 % of the frequency reached from rest.
-     - codechange bench at ss_cold (project row code_settle, at most 0.1 %).
+     - pfet_01v8_lvt pull-ups in the control inverters (12 um on the range pair, 4 and 2 um on bits 4 and 3), 5 kohm bias resistors on the range-pair nodes and a 10 kohm vbias divider. The settling time after a code change is specified as 200 ns to within 0.1 % of the frequency of the same code run from rest over the same time.
+     - codechange bench at every corner (project row code_settle, at most 0.1 %).

@@ -7,6 +7,7 @@
 * switched-off node back to vbias, and its droop also moves the varactor
 xrtop vdd vbias vss sky130_fd_pr__res_high_po_0p35 l=2.17
 xrbot vbias vss vss sky130_fd_pr__res_high_po_0p35 l=5.76
+* 0.8 pF at the tap takes the control inverters' switching kicks
 xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * fixed mim pair, anti-parallel, trimmed to range B top
@@ -19,14 +20,14 @@ xcrn tankn rangen sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * 600 um: ron about 1 ohm, q above 50 with the mims at 2.15 GHz
 xsr rangep range rangen vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=240
 + ad=150 as=151 pd=720 ps=723
-* 4 um pull-downs take the nodes to ground within 1 ns of the ramp
+* 4 um pull-downs hold the nodes below 0.03 V 5 ns after the ramp
 xpdrp rangep range vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdrn rangen range vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * off-state bias at vbias, lvt pullup so the bias holds at 1.62 V and -40 C
-* 5 kohm: 2 pF of node charges past the junction clamp within 40 ns of a change;
-* the loss counts in range B only, where the tank has most margin
+* 5 kohm and 12 um: 2 pF of node recovers past the junction clamp within 200 ns
+* of a code change; the loss counts in range B only, where the tank has most margin
 xinvrp rangeb range vbias vbias sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=3
 + ad=2.32 as=3.48 pd=9.16 ps=13.74
 xinvrn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15

@@ -1,7 +1,7 @@
 * slitank_tail: reference diode and 4-bit binary tail mirror, 0.533 mA a unit
 
 .subckt slitank_tail tail nbias iref t0 t1 t2 t3 vdd vss
-* unit finger 1 x 0.4 um at 33 uA: about 0.4 V overdrive, 4 ns to charge the gates from iref
+* unit finger 1 x 0.4 um at 33 uA: about 0.4 V overdrive, 0.98 V reference at tt
 * reference: 3 fingers, 100 uA; each tail unit 16 fingers, so 16:3
 xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 nf=3
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -19,7 +19,7 @@ xu3 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.4 nf=128
 + ad=32 as=32.5 pd=192 ps=195
 
 * gate switches: transmission gate to the reference, pull-down when off
-* lvt pmos because the nmos alone barely passes 0.8 V at 1.62 V and -40 C
+* lvt pmos because the nmos alone does not pass the 1.0 to 1.1 V reference at 1.62 V
 xib0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xib0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
