@@ -28,12 +28,12 @@ All figures below are from the schematic (no layout is drawn yet), made by `sign
 | startup t90 (ns) | at most 20 | 10.9 | 13.1 | 13.1 | 9.4 | startup |
 | gm_margin, worst of 30 seeds | at least 2 | | 3.18 | | | margin |
 | swing, single-ended peak (V) | at least 0.4 | | 0.543 | | | swing |
-| buffer_out, peak differential (mV) | at least 300 | 568 | 624 | 618 | 501 | buffer |
+| buffer_out, peak differential (mV) | at least 300 | 569 | 625 | 619 | 502 | buffer |
 | power (mW) | at most 19 | 17.8 | | | | whole |
-| oscillates_typ, clock at the latch (mV) | at least 300 | 593 | | | | whole |
-| oscillates, clock at the latch (mV) | at least 300 | 593 | 651 | 644 | 527 | whole |
+| oscillates_typ, clock at the latch (mV) | at least 300 | 594 | | | | whole |
+| oscillates, clock at the latch (mV) | at least 300 | 594 | 652 | 645 | 528 | whole |
 | phase_noise at 1 MHz, range B (dBc/Hz, stretch, estimate) | at most -110 | -122.3 | -121.7 | -123.3 | -122.4 | noise |
-| code_settle, 200 ns after a code change (%) | at most 0.1 | | | 0.0014 | | codechange |
+| code_settle, 200 ns after a code change (%) | at most 0.1 | 0.018 | 0.034 | 0.031 | 0.005 | codechange |
 | range_node, 5 ns after the ramp (V) | at most 0.1 | 0.004 | 0.022 | 0.008 | 0.001 | startup |
 | range_a_low, range_a_high, range_b_low, range_b_high, code_overlap | see the specification | | | | | tuning (pending) |
 | model_agreement | at most 1 % | | | | | agreement (pending) |
@@ -51,7 +51,7 @@ The whole bench also prints the running frequencies at bank code 16 and vtune 0.
 | range | input | 1 selects range A, 0 range B |
 | b0 to b4 | input | bank code, 0 is the highest frequency of a range |
 | t0 to t3 | input | tail code, 15 is full scale, 16/3 of iref a unit (7.8 mA at tt from an .op of the tail cell with its output at 0.75 V, schematic) |
-| clkp, clkn | output | CML clock to the divider, 500 to 620 mV peak differential (buffer bench, schematic) |
+| clkp, clkn | output | CML clock to the divider, 500 to 630 mV peak differential (buffer bench, schematic) |
 
 Codes are static CMOS levels. The coil's centre tap goes to vdd.
 
