@@ -1,7 +1,5 @@
 codechange: range A code 31 to range B code 0 while running, against range B code 0 from rest
-.include ../spice/coil.spice
-.include ../spice/slitank.spice
-.include ../spice/slitank_latch_load.spice
+.include circuit.spice
 .include fixture.spice
 
 .param ramp=0 vt=0.9 t0=1 t1=1 t2=1 t3=1

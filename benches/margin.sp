@@ -1,7 +1,5 @@
 margin: small-signal pair conductance against tank loss at full-scale tail
-.include ../spice/coil.spice
-.include ../spice/slitank.spice
-.include ../spice/slitank_latch_load.spice
+.include circuit.spice
 .include fixture.spice
 
 .param ramp=0 t0=1 t1=1 t2=1 t3=1

@@ -1,7 +1,5 @@
 noise: range B phase noise at 1 MHz, Leeson estimate from .noise and the tank q
-.include ../spice/coil.spice
-.include ../spice/slitank.spice
-.include ../spice/slitank_latch_load.spice
+.include circuit.spice
 .include fixture.spice
 
 .param ramp=0 rng=0 vt=1.6 b0=0 b1=0 b2=0 b3=0 b4=0 t0=1 t1=1 t2=1 t3=1

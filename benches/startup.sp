@@ -1,7 +1,5 @@
 startup: full-scale tail from the 1 ns supply ramp, worst tank of each range
-.include ../spice/coil.spice
-.include ../spice/slitank.spice
-.include ../spice/slitank_latch_load.spice
+.include circuit.spice
 .include fixture.spice
 
 .param ramp=1 t0=1 t1=1 t2=1 t3=1

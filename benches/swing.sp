@@ -1,7 +1,5 @@
 swing: single-ended tank swing at full-scale tail, range A from top to bottom
-.include ../spice/coil.spice
-.include ../spice/slitank.spice
-.include ../spice/slitank_latch_load.spice
+.include circuit.spice
 .include fixture.spice
 
 .param ramp=0 rng=1 t0=1 t1=1 t2=1 t3=1

@@ -1,7 +1,5 @@
 whole: oscillator, buffer and divider load from the supply ramp, both ranges at code 16
-.include ../spice/coil.spice
-.include ../spice/slitank.spice
-.include ../spice/slitank_latch_load.spice
+.include circuit.spice
 .include fixture.spice
 
 .param ramp=1 vt=0.9 b0=0 b1=0 b2=0 b3=0 b4=1 t0=1 t1=1 t2=1 t3=1

@@ -1,10 +1,5 @@
 * slitank_core: pair, bank, varactor and tail DAC, with estimated wire loads
 
-.include slitank_pair.spice
-.include slitank_bank.spice
-.include slitank_varactor.spice
-.include slitank_tail.spice
-
 .subckt slitank_core vdd vss tankp tankn vtune iref range b0 b1 b2 b3 b4 t0 t1 t2 t3 nbias
 xpair tankp tankn tail vss slitank_pair
 xbank tankp tankn range b0 b1 b2 b3 b4 vbias vdd vss slitank_bank
