@@ -20,6 +20,8 @@ xu3 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.4 nf=128
 
 * gate switches: transmission gate to the reference, pull-down when off
 * lvt pmos because the nmos alone does not pass the 1.0 to 1.1 V reference at 1.62 V
+* 4 um pull-downs: the tail ripple kicks an off gate 28 mV below ground through
+* a 1 um one at ff_cold, which puts 2.006 V across the transmission gate's pmos
 xib0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xib0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
@@ -28,8 +30,8 @@ xtg0n iref t0 g0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtg0p iref t0b g0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpg0 g0 t0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpg0 g0 t0b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xib1p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,8 +41,8 @@ xtg1n iref t1 g1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtg1p iref t1b g1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpg1 g1 t1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpg1 g1 t1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xib2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,8 +52,8 @@ xtg2n iref t2 g2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtg2p iref t2b g2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpg2 g2 t2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpg2 g2 t2b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xib3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,6 +63,6 @@ xtg3n iref t3 g3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtg3p iref t3b g3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpg3 g3 t3b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpg3 g3 t3b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends slitank_tail
