@@ -15,7 +15,7 @@ proc slitank_pair_port {name layer x0 y0 x1 y1} {
     return [list $name $layer $x0 $y0 $x1 $y1]
 }
 
-# finger type from the left end: dummy, 32 fingers in AABBBBAA groups, mirror image swapped
+# finger kinds from the left: end dummy, AABBBBAA groups, then the same turned round with a and b swapped
 proc slitank_pair_kind {i} {
     if {$i == 0} {return dummy}
     if {$i == 65} {return dummy}
@@ -38,7 +38,7 @@ proc draw_slitank_pair {} {
     set ymin -5.6
     set ymax 5.6
 
-    # one finger, no gate contacts; gates are strapped on the bars below
+    # one finger without gate contacts, strapped by the gate bars
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 slitank_pair_finger \
         w 4 l 0.15 nf 1 guard 0 topc 0 botc 0
