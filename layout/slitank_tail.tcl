@@ -267,7 +267,7 @@ proc draw_slitank_tail {} {
     set pass [slitank_tail_device slitank_tail_pass pfet_01v8_lvt w 4 l 0.35 {*}$bare]
     set ntg [slitank_tail_device slitank_tail_ntg nfet_01v8 w 4 l 0.15 {*}$bare]
     set ninv [slitank_tail_device slitank_tail_ninv nfet_01v8 w 0.5 l 0.15 {*}$bare]
-    set npull [slitank_tail_device slitank_tail_npull nfet_01v8 w 1 l 0.15 {*}$bare]
+    set npull [slitank_tail_device slitank_tail_npull nfet_01v8 w 4 l 0.15 {*}$bare]
 
     # gate switches, bits 0 and 1 on the left, 2 and 3 mirrored on the right
     set pins {}
@@ -282,7 +282,7 @@ proc draw_slitank_tail {} {
         set tb t${k}b
 
         # devices: x, width, length, cell
-        set devices [list 1.0 1 0.15 $pfet  2.6 4 0.35 $pass  4.6 4 0.15 $ntg  5.8 0.5 0.15 $ninv  7.0 1 0.15 $npull]
+        set devices [list 1.0 1 0.15 $pfet  2.6 4 0.35 $pass  4.6 4 0.15 $ntg  5.8 0.5 0.15 $ninv  7.0 4 0.15 $npull]
         foreach {at w l cell} $devices {
             set x [{*}$u $at]
             slitank_tail_place $cell $x [expr {$oy + $w / 2.0}]
@@ -304,7 +304,7 @@ proc draw_slitank_tail {} {
         # tracks below the devices: source and drain stubs
         set below [list iref -1.6 {2.28 4.38}  g$k -2.1 {2.92 4.82 6.78}  vss -2.6 {5.58 7.22}  $tb -3.1 {1.22 6.02}  vdd -6.8 {0.78}]
         # tracks above: gate stubs
-        set above [list $tk 5.6 {1.0 1 4.6 4 5.8 0.5}  $tb 6.1 {2.6 4 7.0 1}]
+        set above [list $tk 5.6 {1.0 1 4.6 4 5.8 0.5}  $tb 6.1 {2.6 4 7.0 4}]
         foreach {net v stubs} $below {
             foreach at $stubs {
                 set x [{*}$u $at]
