@@ -43,7 +43,12 @@ vt3 t3src 0 pwl(0 {t3*vdd*(1-ramp)} 1n {t3*vdd} {tchange} {t3*vdd} {tchange+50p}
 rt3 t3src t3 1k
 
 * coil outside the core, centre tap on the supply
-xcoil tankp tankn vdd slitank_coil
+* rails: extraction keeps no wire resistance, so the drawn rails' 31 mohm a side
+* (current-weighted, high-r sheet values) stands here
+.param rrail=0.031
+xcoil coilp coiln vdd slitank_coil
+rrailp coilp tankp {rrail}
+rrailn coiln tankn {rrail}
 xdut vdd 0 tankp tankn vtune iref range b0 b1 b2 b3 b4 t0 t1 t2 t3 clkp clkn slitank
 
 * differential kick, 100 ps
