@@ -26,6 +26,8 @@ layout:
 	  test -s build/layout/$$file || { echo "layout: no $$file, see build/layout/magic.log" >&2; exit 1; }; \
 	done
 	@grep -h "^slitank_core:" build/layout/magic.log
+	signoff extract signoff/slitank_core.toml slitank_core
+	python3 tools/merge_fingers.py build/extracted/slitank_core.spice build/layout/slitank_core_merged.spice
 
 picture: layout
 	$(PYTHON_EXE) tools/layout_picture.py build/layout/slitank_core.gds doc/slitank_core_layout.png

@@ -10,12 +10,12 @@ codechange: range A code 31 to range B code 0 while running, against range B cod
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tankp) v(tankn) v(xdut.xcore.xbank.rangep)
+save v(tankp) v(tankn) v(xdut.xcore.xbank_rangep)
 
 * 5 ps steps in both runs, so their frequencies compare
 tran 5p 230n 0 5p
 wrdata codechange.txt v(tankp) v(tankn)
-meas tran range_node_v avg v(xdut.xcore.xbank.rangep) from=210n to=220n
+meas tran range_node_v avg v(xdut.xcore.xbank_rangep) from=210n to=220n
 
 * range B code 0 from rest, over the same time: the bias network also drifts for
 * about 100 ns after the kick, so only the same window of both runs compares
@@ -29,6 +29,6 @@ alterparam tchange=1
 reset
 tran 5p 230n 0 5p
 wrdata codechange_static.txt v(tankp) v(tankn)
-meas tran range_node_final_v avg v(xdut.xcore.xbank.rangep) from=210n to=220n
+meas tran range_node_final_v avg v(xdut.xcore.xbank_rangep) from=210n to=220n
 .endc
 .end

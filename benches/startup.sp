@@ -9,7 +9,7 @@ startup: full-scale tail from the 1 ns supply ramp, worst tank of each range
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tankp) v(tankn) v(xdut.xcore.xbank.rangep)
+save v(tankp) v(tankn) v(xdut.xcore.xbank_rangep)
 
 * range A, code 31, vtune 0.2 V
 alterparam rng=1
@@ -21,7 +21,7 @@ alterparam b4=1
 alterparam vt=0.2
 reset
 tran 2p 60n 0 2p
-meas tran range_node_v find v(xdut.xcore.xbank.rangep) at=6n
+meas tran range_node_v find v(xdut.xcore.xbank_rangep) at=6n
 wrdata startup_a.txt v(tankp) v(tankn)
 
 * range B, code 0, vtune 1.6 V

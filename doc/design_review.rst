@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by hand calculation only. A second reading of the plan raised two more cases (SR1, SR2). Each case below was worked through the plan, and each holds a fix and the bench or part that covers it. Where that part is not built yet, the case stands on the pending list (``signoff/pending``).
+The plan was reviewed against the specification before design work began, by hand calculation only. A second reading of the plan raised two more cases (SR1, SR2). The layout and model plan was reviewed once the whole circuit ran on the schematic (DR10 to DR13), and the stress bench raised one more case (SR3). Each case below was worked through the plan, and each holds a fix and the bench or part that covers it. Where that part is not built yet, the case stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed against the specification before design work began, by han
      - ff_cold, range B code 0, full-scale tail: about 1 V single-ended swing puts 2.7 V across a DC-coupled varactor and an off switch biased at vdd.
      - high
      - Varactor gates AC-coupled through cap_mim_m3_1 and biased at vbias (about 0.7 vdd). Off-state switch nodes biased at vbias from inverters supplied by vbias. The tail code is the amplitude calibration, with a datasheet table of the code that holds 0.45 to 0.6 V.
-     - stress make target at ff_cold (not built yet, pending).
+     - stress bench at ff_cold (project row stress, at most 1.98 V at the band's calibrated code) and ``make stress`` for the full-scale values.
    * - DR4
      - A tail MSB short by one finger or one unit moves no row, so a planted fault of that size is never caught.
      - medium
@@ -36,7 +36,7 @@ The plan was reviewed against the specification before design work began, by han
      - A configuration of kind models has no DRC or LVS, and leaf blocks alone leave the tank rails between blocks unextracted.
      - medium
      - The core is drawn as one Magic cell, listed with its layout, with its own configuration of kind analog.
-     - layout and the core's analog configuration (not built yet, pending).
+     - ``signoff/slitank_core.toml`` (DRC, LVS, LEF, row core_gm_margin on the extracted core, the layout fault pair_gate_to_drain); every bench of ``signoff/slitank.toml`` simulates the extracted core.
    * - DR6
      - Cap corners move a bank unit +16/-15 % and ss raises junction capacitance 15 %, so range B's top at ss_hot lands near 3.187 GHz.
      - medium
@@ -67,3 +67,28 @@ The plan was reviewed against the specification before design work began, by han
      - medium
      - pfet_01v8_lvt pull-ups in the control inverters (12 um on the range pair, 4 and 2 um on bits 4 and 3), 5 kohm bias resistors on the range-pair nodes and a 10 kohm vbias divider. The settling time after a code change is specified as 200 ns to within 0.1 % of the frequency of the same code run from rest over the same time.
      - codechange bench at every corner (project row code_settle, at most 0.1 %).
+   * - DR10
+     - Magic's extraction keeps every gate finger, so the core's 61 MOSFET instances become about 800 and a transient of the extracted core costs several times the schematic's. The CPU budget of CI is then unknown.
+     - high
+     - One extracted run of the longest bench is timed before the budget is set. Where CI would pass 30 minutes on 8 cores, the core is signed off on a finger-merged extraction of the same layout.
+     - the timed run in the design notes; the per-bench times of ``signoff run``.
+   * - DR11
+     - One calibrated tail code per range cannot hold the swing between 0.45 and 0.6 V across a range, because the tank's parallel resistance rises as f^2, and range B code 0 at ff_cold would then swing about 0.77 V and stress the off switch nodes.
+     - high
+     - The calibrated code is set per band: for each range, bank code and corner, the lowest tail code whose settled single-ended swing at vtune 0.9 V is at least 0.45 V.
+     - stress bench at each band's own calibrated code; kvco at the calibrated code of bank code 16.
+   * - DR12
+     - The kvco bench rounded towards 0.525 V of swing while the model plan took the lowest code reaching 0.45 V, so the gain at the datasheet's code was never simulated.
+     - medium
+     - One definition in one tested script, ``tools/calibrate.py``, which every bench that needs the code runs for itself.
+     - ``tests/test_calibrate.py``; kvco and stress print the code they used.
+   * - DR13
+     - Extraction is capacitance only, so no figure carried the tank rails' resistance, and a rail drawn too narrow would go unseen.
+     - medium
+     - The rail resistance is computed from the drawn widths and lengths and the kit's sheet values (design notes), and the bench fixture puts it in series with each coil end.
+     - every bench through ``benches/fixture.spice``.
+   * - SR3
+     - ff_cold at the calibrated code: the off tail units' gates sit on 1 um pull-downs, and the tail node's ripple kicks them 28 mV below ground, which puts 2.006 V across the pmos of each off transmission gate (stress bench, schematic).
+     - low
+     - 4 um pull-downs hold the gates within 18 mV of ground. The row still reads up to 1.995 V, because every gate driven at the code's 1.98 V level sees its own channel ripple of 10 to 17 mV below ground (design notes). The row stays open in ``signoff/pending``.
+     - stress bench at ff_cold (project row stress).

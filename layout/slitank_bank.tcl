@@ -2,6 +2,9 @@
 set slitank_bank_units {1 2 4 8 16}
 set slitank_bank_fingers {5 10 20 40 80}
 
+# fixed pair side, retrimmed after extraction
+set slitank_bank_fixed 8.9
+
 # geometry helpers
 proc slitank_bank_snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -378,18 +381,20 @@ proc draw_slitank_bank {} {
     }
 
     # fixed pair
+    global slitank_bank_fixed
+    set half [expr {$slitank_bank_fixed / 2.0}]
     set yf $yb
     set yc [expr {$yf + 10.0}]
-    set ufix [expr {$uinner + 6.68}]
-    slitank_bank_device xcfixp sky130_fd_pr__cap_mim_m3_1 {w 11.5 l 11.5} \
-        [expr {-$ufix}] $yc h
-    slitank_bank_device xcfixn sky130_fd_pr__cap_mim_m3_1 {w 11.5 l 11.5} \
-        $ufix $yc 0
+    set ufix [expr {$uinner + 0.93 + $half}]
+    slitank_bank_device xcfixp sky130_fd_pr__cap_mim_m3_1 \
+        [list w $slitank_bank_fixed l $slitank_bank_fixed] [expr {-$ufix}] $yc h
+    slitank_bank_device xcfixn sky130_fd_pr__cap_mim_m3_1 \
+        [list w $slitank_bank_fixed l $slitank_bank_fixed] $ufix $yc 0
 
     # each bottom plate runs under both rails on m3 and rises into the far one
     foreach s {-1 1} {
-        slitank_bank_paint m4 [expr {$s * 29.5}] [expr {$yc - 5.3}] \
-            [expr {$s * ($ufix - 6.285 + 0.5)}] [expr {$yc + 5.3}]
+        slitank_bank_paint m4 [expr {$s * 29.5}] [expr {$yc - $half + 0.45}] \
+            [expr {$s * ($ufix - $half - 0.035)}] [expr {$yc + $half - 0.45}]
         set ybar [expr {$yc - $s * 3.0}]
         slitank_bank_paint m3 [expr {$s * ($uinner + 0.5)}] [expr {$ybar - 1.0}] \
             [expr {-$s * 25.0}] [expr {$ybar + 1.0}]

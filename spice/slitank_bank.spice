@@ -11,8 +11,10 @@ xrbot vbias vss vss sky130_fd_pr__res_high_po_0p35 l=5.76
 xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * fixed mim pair, anti-parallel, trimmed to range B top
-xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+* 8.9 um after extraction, which added 0.29 pF of rails and wiring: range B
+* top 3.25 GHz at ss_hot against range A bottom 2.40 GHz at ff_cold (hand .ac)
+xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 
 * range pair: on minus off 0.61 pF differential
 xcrp tankp rangep sky130_fd_pr__cap_mim_m3_1 w=27 l=27
