@@ -30,20 +30,12 @@ def gain(bench, range_name, tail_code, label):
     return (high - low) / (HIGH_V - LOW_V) / 1e6
 
 
-def main():
-    try:
-        bench = calibrate.Bench()
-        for range_name in ("a", "b"):
-            print(f"gain_mhz_per_v = {gain(bench, range_name, calibrate.FULL_SCALE, 'full'):.4g}")
-            code, swing = calibrate.calibrated_code(bench, range_name, BANK_CODE)
-            print(f"cal_code = {code}")
-            print(f"cal_swing_v = {swing:.4g}")
-            print(f"gain_mhz_per_v = {gain(bench, range_name, code, 'cal'):.4g}")
-    except (calibrate.BenchError, measure.MeasureError) as error:
-        print(f"kvco.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+def measure_gains(bench):
+    for range_name in ("a", "b"):
+        print(f"gain_mhz_per_v = {gain(bench, range_name, calibrate.FULL_SCALE, 'full'):.4g}")
+        code = calibrate.report_calibrated_code(bench, range_name, BANK_CODE)
+        print(f"gain_mhz_per_v = {gain(bench, range_name, code, 'cal'):.4g}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(calibrate.run_command("kvco.py", measure_gains))

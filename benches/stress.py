@@ -92,32 +92,26 @@ def report(bench, name, parameters, prefix):
                     for net in device[1:] if net != "0"})
     path = bench.run(name, parameters, nodes=[bench.probe(node) for node in nodes])
     waveform = read_window(path, bench, nodes)
+    largest_voltage = 0.0
     for group, devices in GROUPS.items():
         figures = group_voltages(waveform, devices)
         for key, value in figures.items():
             print(f"{prefix}{group}_{key}_v = {value:.4g}")
-        print(f"{prefix}vmax_v = {max(figures['vgs'], figures['vgd'], figures['vds']):.4g}")
+        largest_voltage = max(largest_voltage, figures["vgs"], figures["vgd"], figures["vds"])
+    print(f"{prefix}vmax_v = {largest_voltage:.4g}")
 
 
-def main():
+def measure_stress(bench):
     full_scale = os.environ.get("SLITANK_STRESS_FULL_SCALE") == "1"
-    try:
-        bench = calibrate.Bench()
-        for range_name, bank_code, vtune in BANDS:
-            code, swing = calibrate.calibrated_code(bench, range_name, bank_code)
-            print(f"cal_code = {code}")
-            print(f"cal_swing_v = {swing:.4g}")
-            report(bench, f"stress_{range_name}{bank_code}_cal",
-                   calibrate.band_parameters(range_name, bank_code, code, vtune), "")
-            if full_scale:
-                report(bench, f"stress_{range_name}{bank_code}_full",
-                       calibrate.band_parameters(range_name, bank_code, calibrate.FULL_SCALE,
-                                                 vtune), "full_")
-    except (calibrate.BenchError, measure.MeasureError) as error:
-        print(f"stress.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+    for range_name, bank_code, vtune in BANDS:
+        code = calibrate.report_calibrated_code(bench, range_name, bank_code)
+        report(bench, f"stress_{range_name}{bank_code}_cal",
+               calibrate.band_parameters(range_name, bank_code, code, vtune), "")
+        if full_scale:
+            report(bench, f"stress_{range_name}{bank_code}_full",
+                   calibrate.band_parameters(range_name, bank_code, calibrate.FULL_SCALE, vtune),
+                   "full_")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(calibrate.run_command("stress.py", measure_stress))

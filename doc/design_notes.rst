@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the oscillator, with its cause and its fix. Figures come from ``signoff sim signoff/slitank.toml BENCH --corner CORNER`` on the schematic unless stated otherwise.
+Each entry is a failure met while building the oscillator, with its cause and its fix. Figures come from ``signoff sim signoff/slitank.toml BENCH --corner CORNER``. Those made before the core was drawn are from the schematic, and those after it from the finger-merged extraction of the drawn core, as each entry states.
 
 Ports
 -----
@@ -26,12 +26,12 @@ The margin bench first found no tank loss. A ``meas ... at=fa`` after ``reset`` 
 Control-language string tests
 -----------------------------
 
-The kvco bench first looped over the range names and tested ``if $range = a``. The ngspice control language compares numbers, so it read ``a`` as a vector and stopped. The loop now runs over the range bit and sets the name from it.
+The kvco bench, then a plain deck, first looped over the range names and tested ``if $range = a``. The ngspice control language compares numbers, so it read ``a`` as a vector and stopped. The loop now runs over the range bit and sets the name from it.
 
 Swing bench and the planted tail fault
 --------------------------------------
 
-The first swing bench held vtune at 0.9 V for all three bank codes. It read 0.556 V at ss_hot, and the planted tail fault (tail MSB of 4 units) still gave 0.406 V, so the fault was not caught. The row holds over the whole of range A, and the lossiest tank is code 31 at vtune 0.2 V, which the bench had left out. The bench now runs code 0 at 1.6 V, code 16 at 0.9 V and code 31 at 0.2 V. It reads 0.543 V at ss_hot on the design and 0.394 V with the fault.
+The first swing bench held vtune at 0.9 V for all three bank codes. It read 0.556 V at ss_hot, and the planted tail fault (tail MSB of 4 units) still gave 0.406 V, so the fault was not caught. The row holds over the whole of range A, and the lossiest tank is code 31 at vtune 0.2 V, which the bench had left out. The bench now runs code 0 at 1.6 V, code 16 at 0.9 V and code 31 at 0.2 V. It reads 0.543 V at ss_hot on the design and 0.394 V with the fault. Once the core was drawn, the fault's patch changes the tail's schematic and its layout script alike, and its entry rebuilds the layout. On the extracted core the design reads 0.538 V and the fault 0.392 V, 2 % inside the row (``signoff run signoff/slitank.toml``, faults check).
 
 Bank bias after a code change
 -----------------------------
@@ -54,7 +54,159 @@ Noise estimate
 
 ngspice gives the kit's res_high_po no thermal noise in .noise, because its resistance is a voltage-dependent expression. In a .noise run by hand at tt, a 20 kohm res_high_po alone gave an output noise of zero, where a plain 20 kohm resistor gave 18.2 nV/rtHz. The poly resistors (bank and varactor bias, range-pair bias) carry about an eighth of the tank loss in range B by hand estimate, so the Leeson estimate of the noise bench is optimistic by about 0.5 dB for that reason alone. It also takes the devices' noise at the operating point, where the pair conducts half the tail current on each side, instead of the switched pair of the running oscillator.
 
-Bench CPU time
+Calibrated tail code
+--------------------
+
+The kvco bench first found its calibrated code by scaling the full-scale swing towards 0.525 V, while the model plan took the lowest code that reaches 0.45 V, so the two could disagree by one code. The code is now defined once, in ``tools/calibrate.py``: for a band (range, bank code, corner) it is the lowest tail code whose settled single-ended swing at vtune 0.9 V, averaged over 10 to 15 ns after the kick, is at least 0.45 V. The swing rises with the code, so a bisection finds it in four 15 ns transients. A band whose full-scale swing stays below 0.45 V fails the bench.
+
+A plain deck cannot hand a code from one run to the next through a script, so kvco and stress are command benches. Each composes its own decks from the netlists that signoff hands it, the spice/ levels that those lack, and ``benches/fixture.spice``, and runs the search for itself. For this the level files (slitank, slitank_core) no longer include their children, and the plain decks include every cell through ``benches/circuit.spice``.
+
+Device stress at ff_cold
+------------------------
+
+The stress bench runs range A and B at bank codes 0 (vtune 1.6 V) and 31 (vtune 0.2 V), each at its own calibrated code, and takes the largest gate-source, gate-drain and drain-source voltage of every device group over 10 to 15 ns. At the calibrated code the swing-driven stresses of the plan are far inside 1.98 V. The table gives the largest gate-source, gate-drain or drain-source voltage (oxide) and the largest drain or source to body voltage (junction) of each group over the four bands (``make stress``, extracted core, record in ``doc/records/stress_ff_cold.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Calibrated code, oxide (V)
+     - Calibrated code, junction (V)
+     - Full scale, oxide (V)
+     - Full scale, junction (V)
+   * - pair
+     - 1.073
+     - 2.468
+     - 2.360
+     - 3.129
+   * - range switch
+     - 1.989
+     - 1.695
+     - 2.172
+     - 2.163
+   * - bank switches
+     - 1.994
+     - 1.731
+     - 2.256
+     - 2.250
+   * - varactor
+     - 1.438
+     - 1.600
+     - 1.678
+     - 1.601
+   * - tail
+     - 1.996
+     - 2.000
+     - 1.306
+     - 1.306
+   * - buffer input
+     - 1.229
+     - 1.995
+     - 1.698
+     - 2.020
+
+Full scale is the start-up condition of the rows, and the PLL leaves it once the band is calibrated.
+
+The first run read 2.006 V on the pmos of an off tail transmission gate. Its gate sits at the supply while the unit's gate line, held by a 1 um pull-down, is kicked 28 mV below ground by the tail node's ripple through the unit's gate-drain capacitance. With 4 um pull-downs the line stays within 18 mV and the gate reads 1.995 V. What remains is the same effect everywhere a gate sits at the 1.98 V code or supply level: an on bank or range switch carries the tank's capacitor current, so its channel swings 10 to 17 mV either side of ground (n4p from -16.8 to +9.9 mV in range A code 31, schematic), and its gate-channel voltage passes 1.98 V by that much. Lowering the switches' gate drive below the supply would remove it at the cost of their on-resistance at 1.62 V, which sets the bank's Q. That trade was not made, and the row stays open in ``signoff/pending`` at 1.996 V on the extracted core. The drain-body junctions of the pair see the supply plus the swing (up to 2.47 V at the calibrated code), as in any centre-tapped NMOS tank. The bench prints them as GROUP_vjunction_v, and no row holds them.
+
+Layout
+------
+
+The core is one Magic cell drawn by ``layout/slitank_core.tcl``, which sources one script a block (bank, varactor, pair, tail DAC), places the blocks in a column on the tank's centre line and draws the rails, the side buses and the ports. Each block script draws its devices with the kit's generators, wires them itself and hands back its bounding box and pin shapes. From the top edge, where the coil connects, the column holds the bank, the varactor, the pair and the tail DAC. The core is 252.5 x 238.8 um (60295 um2, signoff's lvs figure).
+
+The floorplan departs from the plan in these points, each for the reason given.
+
+- The varactor sits in the column between bank and pair rather than beside the bank, so its MIMs reach the rails without a strap across the bank's capacitor columns.
+- Code, bias and supply pins leave each block at its side edges and run straight out to the core's side edges. vss and vdd join on met3 buses at both sides and vbias on a met3 line at the left, so no wire crosses another block.
+- The pair is one row of 66 fingers at 0.44 um pitch in AABBBBAA groups with one end dummy at each end. Its halves are images of each other turned 180 degrees about the centre rather than mirrored, because mirrored gate bars would have to cross. Each gate bar runs under the drain bar of the other half, so the cross-coupling is spread along the row rather than crossing once at the line. Its extracted tail-to-drain capacitance is 40.1 fF on each side. The drain current from the row's far end runs about 29 um on a 2 um met2 bar, about 1.8 ohm, in series with the pair's own current and not with the tank's.
+- The bank's control inverters sit on the left only, because one inverter serves both halves of a bit. The range switch is three parallel devices of 80 fingers on the line.
+- The tail DAC is a 5 x 7 grid of 8-finger slots. Each unit is a pair of slots placed point-symmetrically through the centre slot, which holds the reference diode as its own diffusion island, so every bit shares the reference's centroid. A dummy row above and below and a dummy finger at each row end form the ring.
+
+Tank rails
+----------
+
+The rails are met4 and met5 stacked and stitched with via4, 26 um wide (x from 4 to 30 um either side of the line) and 184.6 um long from the top edge to the bottom of the pair. The kit's sheet values are 47 and 29 mohm/sq (typical) and 56 and 36 mohm/sq (high), 17.9 and 21.9 mohm/sq in parallel. End to end a rail is 0.127 ohm at typical. The tank current does not run end to end, though: most of it ends in the range-pair MIMs 14 um below the top edge and the fixed pair at 42 um, and only the pair's and the varactor's share reaches the lower half. Weighting each segment by the square of the share of the tank capacitance below it (range A code 31 at vtune 0.2 V: range pair 0.74 pF, fixed pair 0.54 pF, units 0.74 pF from 59 to 122 um, varactor 0.18 pF at 147 um, pair 0.14 pF at 179 um) gives an equivalent 36.2 um of full current, 0.025 ohm at typical and 0.031 ohm at high sheet resistance. Range B code 0 gives 36.9 um and the same values. The fixture puts 0.031 ohm in series with each coil end, which is inside the budget of 0.1 ohm a side.
+
+Extraction and bench CPU time
+-----------------------------
+
+Magic's extraction of the drawn core holds 934 MOSFET fingers and 277 parasitic capacitors. One run of the longest bench, codechange (two 230 ns transients), on that netlist at tt took 17 min 28 s on one core (``time signoff sim signoff/slitank.toml codechange --corner tt -j 1``), against 57 s for the schematic. At that ratio the whole configuration would need about 4.5 CPU-hours, and CI would pass 30 minutes on 8 cores. The core is therefore signed off on a finger-merged extraction of the same layout through its ``extracted`` key. ``make layout`` runs ``signoff extract`` and ``tools/merge_fingers.py``, which turns fingers with the same model, gate, body, length, finger width and drain-source net pair into one device with nf set and the junction areas and perimeters of each net summed. Every parasitic capacitor stays, and the 934 fingers become 62 devices. The same codechange run took 63 s, and a whole ``signoff run signoff/slitank.toml -j 6`` took 4 min 4 s. Merged fingers share one mismatch draw, as the schematic's did, where separate fingers would have averaged it.
+
+The core's own configuration (``signoff/slitank_core.toml``) keeps signoff's finger-level extraction, because its one bench is an .ac run.
+
+Two things were seen while moving the benches onto the extraction. A deck that probes ``v(xdut.xcore.xbank.rangep)`` found no such vector, because the extracted core is flat (the net is ``xbank_rangep``) and the decks reach the core through the slitank level, so the startup and codechange decks name the extracted net. The ``netlist`` column of signoff's ``values.csv`` reads ``schematic`` for every figure of ``signoff/slitank.toml``, although each run's ``cells.spice`` holds the merged extraction with its 277 capacitors. Figures in the README were checked against those files.
+
+Fixed MIM retrim
+----------------
+
+The first extraction put about 0.29 pF more on the tank than the schematic without wire loads, against the 0.04 pF of the old estimate. Per side it adds 95 fF to ground, 51 fF across the tank, 50 fF to the tail plate, 47 fF to the varactor gate and 200 fF to the bank's own switch nodes, mostly from the rails and the top-plate straps over the bottom plates. A small-signal .ac of the range ends by hand (tank admittance through a differential probe at full-scale tail, resonance where its imaginary part crosses zero; range A code 31 at 0.2 V and code 0 at 1.6 V, range B likewise) gave range B's top at 2.971 GHz at ss_hot. Removing 0.21 pF at typical balances range B's top at ss_hot against range A's bottom at ff_cold, so the fixed pair went from 11.5 to 8.9 um in the schematic and the layout script alike. The spans of the extracted core (finger-merged) are then:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range A (GHz)
+     - Range B (GHz)
+   * - tt
+     - 2.287 to 2.755
+     - 2.613 to 3.385
+   * - ss_hot
+     - 2.173 to 2.639
+     - 2.494 to 3.278
+   * - ff_cold
+     - 2.412 to 2.881
+     - 2.742 to 3.497
+
+Range B's top keeps 2.8 % above 3.19 GHz at ss_hot and range A's bottom 1.6 % below 2.45 GHz at ff_cold in this small-signal view. The range rows themselves are the model's, at the swing, and stay pending until the model exists.
+
+Supply pushing
 --------------
 
-The kvco bench has up to six 15 ns transients in each range (full scale at both tune ends, up to two calibration runs, the calibrated code at both tune ends). One run at ss_cold took 56 s on one core, measured with ``time signoff sim signoff/slitank.toml kvco --corner ss_cold`` (signoff runs ngspice on one thread). The code-change bench, two 230 ns transients with 5 ps steps, took 57 s at ss_cold measured the same way, and is now the longest. A whole ``signoff run`` with 8 workers took 92 s for the spec check and 21 s for the faults check, well inside the 30 minutes that CI aims at on 2 cores.
+At tt, bank code 16, vtune 0.9 V and full-scale tail, the frequency moves from 2.5181 to 2.5096 GHz in range A and from 2.9320 to 2.9214 GHz in range B when the supply goes from 1.7 to 1.9 V, that is -42 and -53 MHz/V, close to the Kvco itself (``signoff sim signoff/slitank.toml whole --corner tt --at vdd=1.7,1.9``, extracted core). A probe of the schematic outside the benches, with vbias held at a fixed 1.26 V, read -17 and -22 MHz/V, so most of the pushing comes from vbias, which follows the supply through its divider and sets the varactor gates' bias and the off switch nodes. That probe was not repeated on the extracted core. A vbias that does not follow the supply was considered for the stress row and not taken, because the calibrated code already keeps the off switch nodes at 1.73 V and the row's remaining excess comes from the on switches, which vbias does not reach. The loop filter of the PLL must reject supply noise with this pushing in mind.
+
+Crossings
+---------
+
+``make crossings`` runs margin, swing, kvco, startup, buffer and whole at the crossings that the specification's ranges allow, from ``crossings/slitank.toml``, which adds three corners to the project's configuration: ff_hot_low (ff, 1.62 V, 85 C, low R and C), ss_low_rc (ss, 1.62 V, 85 C, low R and C) and ff_high_rc (ff, 1.98 V, -40 C, high R and C), beside ss_cold. Every row runs at every one of them. The run on the drawn core (finger-merged extraction, 2026-12-25, record in ``doc/records/crossings.md``) gave these worst values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - kvco
+     - 30 to 120 MHz/V
+     - 37.2 to 79.1 MHz/V
+     - ss_cold, ff_hot_low
+   * - startup
+     - at most 20 ns
+     - 15.3 ns
+     - ss_cold
+   * - gm_margin, 30 seeds
+     - at least 2
+     - 3.86
+     - ss_cold
+   * - swing
+     - at least 0.4 V
+     - 0.579 V
+     - ss_cold
+   * - buffer_out
+     - at least 300 mV
+     - 496 mV
+     - ff_hot_low
+   * - oscillates
+     - at least 300 mV
+     - 515 mV
+     - ss_low_rc
+   * - range_node
+     - at most 0.1 V
+     - 0.016 V
+     - ss_low_rc
+   * - power
+     - at most 19 mW at typical
+     - 19.79 mW
+     - ff_high_rc
+
+Power is the one miss. The specification sets it at typical, and at 1.98 V it follows the supply, because the tail is a mirror of the fixed 100 uA reference. It stands in ``signoff/pending`` as crossing_power. The same run on the schematic before the core was drawn (and before the fixed pair's retrim) read 19.83 mW there and met every other row. signoff's table marks each row "on the schematic" in both runs, for the reason given under Extraction and bench CPU time.

@@ -78,3 +78,10 @@ def test_a_limit_is_needed(tmp_path):
     path = write_values(tmp_path / "v.csv", [("gm_margin", 1, 3)])
     result = run(path, "--row", "gm_margin")
     assert result.returncode != 0 and "--min or --max" in result.stderr
+
+
+def test_a_short_run_fails(tmp_path):
+    path = write_values(tmp_path / "v.csv", [("gm_margin", 1, 3), ("gm_margin", 2, 3)])
+    result = run(path, "--row", "gm_margin", "--min", 2, "--seeds", 3)
+    assert result.returncode != 0 and "2 seeds" in result.stderr
+    assert run(path, "--row", "gm_margin", "--min", 2, "--seeds", 2).returncode == 0

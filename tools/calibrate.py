@@ -182,22 +182,34 @@ def calibrated_code(bench, range_name, bank_code):
     return lowest_code(swing_at)
 
 
+def report_calibrated_code(bench, range_name, bank_code):
+    """Find the band's calibrated code, print it and its swing, and return the code."""
+    code, swing = calibrated_code(bench, range_name, bank_code)
+    print(f"cal_code = {code}")
+    print(f"cal_swing_v = {swing:.4g}")
+    return code
+
+
+def run_command(name, body):
+    """Run body(bench) as a signoff command bench; a failure gives a message and status 1."""
+    try:
+        body(Bench())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--range", required=True, choices=["a", "b"], dest="range_name")
     parser.add_argument("--code", required=True, type=int, help="bank code, 0 to 31")
     arguments = parser.parse_args(argv)
-    try:
-        bench = Bench()
-        code_bits(arguments.code, 5)
-        code, swing = calibrated_code(bench, arguments.range_name, arguments.code)
-    except (BenchError, measure.MeasureError) as error:
-        print(f"calibrate.py: {error}", file=sys.stderr)
-        return 1
-    print(f"cal_code = {code}")
-    print(f"cal_swing_v = {swing:.4g}")
-    return 0
+    if not 0 <= arguments.code < 32:
+        parser.error("--code must lie between 0 and 31")
+    return run_command("calibrate.py", lambda bench: report_calibrated_code(
+        bench, arguments.range_name, arguments.code))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write the yield of one row over mismatch seeds from signoff's values.csv.
 
-    python3 tools/yield_record.py build/yield/spec/values.csv --row gm_margin --min 2
+    python3 tools/yield_record.py build/yield/spec/values.csv --row gm_margin --min 2 --seeds 200
 
 prints a record: the number of seeds, how many met the limit in every value
 they printed, the yield, the worst value and every failing seed with its
@@ -76,10 +76,14 @@ def main(argv=None):
     parser.add_argument("--row", required=True)
     parser.add_argument("--min", type=float, dest="minimum")
     parser.add_argument("--max", type=float, dest="maximum")
+    parser.add_argument("--seeds", type=int, help="number of seeds the run must hold")
     arguments = parser.parse_args(argv)
     try:
-        lines = record(seed_values(arguments.values, arguments.row),
-                       arguments.minimum, arguments.maximum)
+        seeds = seed_values(arguments.values, arguments.row)
+        if arguments.seeds is not None and len(seeds) != arguments.seeds:
+            raise RecordError(f"{arguments.values} holds {len(seeds)} seeds of row "
+                              f"{arguments.row}, not {arguments.seeds}")
+        lines = record(seeds, arguments.minimum, arguments.maximum)
     except RecordError as error:
         print(f"yield_record.py: {error}", file=sys.stderr)
         return 1
