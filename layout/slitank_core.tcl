@@ -89,7 +89,7 @@ lassign $pair_tail name layer ax0 ay0 ax1 ay1
 lassign $dac_tail name layer bx0 by0 bx1 by1
 set tail_top [expr {[dict get $offsets slitank_pair] + $ay0 + 1}]
 set tail_bottom [expr {[dict get $offsets slitank_tail] + $by1 - 1}]
-core_paint metal3 [expr {max($ax0, $bx0)}] $tail_bottom [expr {min($ax1, $bx1)}] $tail_top
+core_label tail metal3 [expr {max($ax0, $bx0)}] $tail_bottom [expr {min($ax1, $bx1)}] $tail_top
 
 # side buses, outermost first: vss, vdd, vbias
 set edge [expr {$half_width + 4 + [llength $bus_nets] * $bus_pitch}]
