@@ -7,13 +7,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 NETLISTS := core from build/layout/slitank_core_merged.spice (finger-merged extraction of the drawn layout), buffer and latch load from their schematics
 
-.PHONY: all test pytest layout picture signoff pending stress yield crossings clean
+.PHONY: all test pytest layout extracted picture signoff pending stress yield crossings clean
 
 # whole oscillator at typical: frequencies, buffer swing and power
-all:
+all: extracted
 	signoff sim signoff/slitank.toml whole --corner tt
 
-test: pytest layout signoff pending
+test: pytest extracted signoff pending
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
@@ -27,6 +27,9 @@ layout:
 	  test -s build/layout/$$file || { echo "layout: no $$file, see build/layout/magic.log" >&2; exit 1; }; \
 	done
 	@grep -h "^slitank_core:" build/layout/magic.log
+
+# the finger-merged extraction that signoff/slitank.toml simulates
+extracted: layout
 	signoff extract signoff/slitank_core.toml slitank_core
 	python3 tools/merge_fingers.py build/extracted/slitank_core.spice build/layout/slitank_core_merged.spice
 
@@ -45,7 +48,7 @@ pending:
 
 # device voltages at ff_cold, calibrated and full-scale tail code
 # a missed row still writes its record; a run that printed too few figures fails
-stress:
+stress: extracted
 	-SLITANK_STRESS_FULL_SCALE=1 signoff sim signoff/slitank.toml stress --corner ff_cold --out build/stress
 	test "$$(grep -c '^vmax_v' build/stress/spec/stress/ff_cold/command.log)" = 4
 	test "$$(grep -c '^full_vmax_v' build/stress/spec/stress/ff_cold/command.log)" = 4
@@ -55,7 +58,7 @@ stress:
 	  cat build/stress/spec/stress/ff_cold/command.log; } > $(RECORDS)/stress_ff_cold.txt
 
 # margin at ss_hot over 200 fixed seeds
-yield:
+yield: extracted
 	-signoff sim signoff/slitank.toml margin --corner ss_hot --samples 200 -j $(JOBS) --out build/yield
 	mkdir -p $(RECORDS)
 	python3 tools/yield_record.py build/yield/spec/values.csv --row gm_margin --min 2 --seeds 200 > build/yield.txt
@@ -63,7 +66,7 @@ yield:
 	  echo "# $(NETLISTS)"; cat build/yield.txt; } > $(RECORDS)/yield_ss_hot.txt
 
 # shortest benches of each block at the specification's crossings
-crossings:
+crossings: extracted
 	-signoff sim crossings/slitank.toml margin swing kvco startup buffer whole --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc -j $(JOBS) --out build/crossings
 	test -s build/crossings/spec/table.md
 	mkdir -p $(RECORDS)

@@ -107,7 +107,7 @@ The stress bench runs range A and B at bank codes 0 (vtune 1.6 V) and 31 (vtune 
 
 Full scale is the start-up condition of the rows, and the PLL leaves it once the band is calibrated.
 
-The first run read 2.006 V on the pmos of an off tail transmission gate. Its gate sits at the supply while the unit's gate line, held by a 1 um pull-down, is kicked 28 mV below ground by the tail node's ripple through the unit's gate-drain capacitance. With 4 um pull-downs the line stays within 18 mV and the gate reads 1.995 V. What remains is the same effect everywhere a gate sits at the 1.98 V code or supply level: an on bank or range switch carries the tank's capacitor current, so its channel swings 10 to 17 mV either side of ground (n4p from -16.8 to +9.9 mV in range A code 31, schematic), and its gate-channel voltage passes 1.98 V by that much. Lowering the switches' gate drive below the supply would remove it at the cost of their on-resistance at 1.62 V, which sets the bank's Q. That trade was not made, and the row stays open in ``signoff/pending`` at 1.996 V on the extracted core. The drain-body junctions of the pair see the supply plus the swing (up to 2.47 V at the calibrated code), as in any centre-tapped NMOS tank. The bench prints them as GROUP_vjunction_v, and no row holds them.
+The first run read 2.006 V on the pmos of an off tail transmission gate. Its gate sits at the supply while the unit's gate line, held by a 1 um pull-down, is kicked 28 mV below ground by the tail node's ripple through the unit's gate-drain capacitance. With 4 um pull-downs the line stays within 18 mV and the gate reads 1.995 V. What remains is the same effect everywhere a gate sits at the 1.98 V code or supply level: an on bank or range switch carries the tank's capacitor current, so its channel swings 10 to 17 mV either side of ground (n4p from -16.8 to +9.9 mV in range A code 31, schematic), and its gate-channel voltage passes 1.98 V by that much. The code pins themselves peak 2 to 9 mV above 1.98 V when driven high (b4 up to 1.989 V and t3 up to 1.983 V on the extracted core), because the bench feeds them through 1 kohm and the gates couple the switches' ripple back, so every device gated by a code against ground passes the row by that much whatever the core does. The row's limit equals the code level, and only gate drive held below the supply would meet it, at the cost of the switches' on-resistance at 1.62 V, which sets the bank's Q. That trade was not made, and the row stays open in ``signoff/pending`` at 1.996 V on the extracted core. The switch pull-downs count with their switches. The control inverters of the bank and the tail, whose gates are code pins too, are in none of the six groups. The drain-body junctions of the pair see the supply plus the swing (up to 2.47 V at the calibrated code), as in any centre-tapped NMOS tank. The bench prints them as GROUP_vjunction_v, and no row holds them.
 
 Layout
 ------
@@ -130,7 +130,7 @@ The rails are met4 and met5 stacked and stitched with via4, 26 um wide (x from 4
 Extraction and bench CPU time
 -----------------------------
 
-Magic's extraction of the drawn core holds 934 MOSFET fingers and 277 parasitic capacitors. One run of the longest bench, codechange (two 230 ns transients), on that netlist at tt took 17 min 28 s on one core (``time signoff sim signoff/slitank.toml codechange --corner tt -j 1``), against 57 s for the schematic. At that ratio the whole configuration would need about 4.5 CPU-hours, and CI would pass 30 minutes on 8 cores. The core is therefore signed off on a finger-merged extraction of the same layout through its ``extracted`` key. ``make layout`` runs ``signoff extract`` and ``tools/merge_fingers.py``, which turns fingers with the same model, gate, body, length, finger width and drain-source net pair into one device with nf set and the junction areas and perimeters of each net summed. Every parasitic capacitor stays, and the 934 fingers become 62 devices. The same codechange run took 63 s, and a whole ``signoff run signoff/slitank.toml -j 6`` took 4 min 4 s. Merged fingers share one mismatch draw, as the schematic's did, where separate fingers would have averaged it.
+Magic's extraction of the drawn core holds 934 MOSFET fingers and 277 parasitic capacitors. One run of the longest bench, codechange (two 230 ns transients), on that netlist at tt took 17 min 28 s on one core (``time signoff sim signoff/slitank.toml codechange --corner tt -j 1``), against 57 s for the schematic. At that ratio the whole configuration would need about 4.5 CPU-hours, and CI would pass 30 minutes on 8 cores. The core is therefore signed off on a finger-merged extraction of the same layout through its ``extracted`` key. ``make extracted`` runs ``signoff extract`` and ``tools/merge_fingers.py`` after the layout, which turns fingers with the same model, gate, body, length, finger width and drain-source net pair into one device with nf set and the junction areas and perimeters of each net summed. Every parasitic capacitor stays, and the 934 fingers become 62 devices. The same codechange run took 63 s, and a whole ``signoff run signoff/slitank.toml -j 6`` took 4 min 4 s. Merged fingers share one mismatch draw, as the schematic's did, where separate fingers would have averaged it.
 
 The core's own configuration (``signoff/slitank_core.toml``) keeps signoff's finger-level extraction, because its one bench is an .ac run.
 

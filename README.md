@@ -79,7 +79,7 @@ Codes are static CMOS levels. The coil's centre tap goes to vdd.
 Two commands do everything on a fresh machine.
 
 - `make` runs the whole oscillator at typical from its supply ramp and prints its frequencies, buffer swing and power.
-- `make test` runs the tests of the scripts, draws the core (`make layout`, under `build/layout`), then runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs what this needs and calls it.
+- `make test` runs the tests of the scripts, draws the core and extracts it (`make extracted`, under `build/layout`), then runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs what this needs and calls it.
 
 Targets outside CI write generated records, failures included: `make yield` (margin at ss_hot over 200 seeds), `make stress` (device voltages at ff_cold at the calibrated and the full-scale tail code) and `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives). `make picture` redraws the layout picture.
 
