@@ -41,7 +41,7 @@ The plan was reviewed against the specification before design work began, by han
      - Cap corners move a bank unit +16/-15 % and ss raises junction capacitance 15 %, so range B's top at ss_hot lands near 3.187 GHz.
      - medium
      - Typical spans widened to 2.28 to 2.74 GHz (A) and 2.63 to 3.43 GHz (B), bank span 0.64 pF.
-     - tuning bench at every corner (model, not built yet, pending); kvco and whole on transistors at every corner.
+     - tuning bench at every corner (model, not built yet, pending); kvco and whole on transistors at every corner; after the first extraction, a hand .ac of the range ends on the extracted core and the fixed pair's retrim (design notes).
    * - DR7
      - The model's frequency leaves out the coil's series resistance and the swing dependence of the pair and varactor capacitance, about 1 % together.
      - medium

@@ -20,14 +20,14 @@ The range-select pair is what sets the design apart. Its switch is sized for Q a
 
 ## Results
 
-The figures below come from `signoff run signoff/slitank.toml -j 6` and `signoff run signoff/slitank_core.toml`, run on 2026-12-24, the same runs that `make test` makes. The core (pair, bank, varactor and tail DAC) is simulated from its drawn layout. In the main configuration that is a finger-merged extraction (see the design notes), and in the core's own configuration it is signoff's finger-level extraction. The buffer and the divider-latch load stay schematic. Each figure is the worst value the bench printed at that corner. The tuning and model rows have no figure yet, and the stress row is unmet. Both stand in `signoff/pending`.
+The figures below come from `make test` in a fresh clone on 2026-12-25, which runs `signoff run` on `signoff/slitank.toml` and `signoff/slitank_core.toml`. The core (pair, bank, varactor and tail DAC) is simulated from its drawn layout. In the main configuration that is a finger-merged extraction (see the design notes), and in the core's own configuration it is signoff's finger-level extraction. The buffer and the divider-latch load stay schematic. Each figure is the worst value the bench printed at that corner. The tuning and model rows have no figure yet, and the stress row is unmet. Both stand in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench, netlist |
 |---|---|---|---|---|---|---|
 | kvco (MHz/V, full-scale and calibrated tail, both ranges) | 30 to 120 | 44.7 to 80.3 | 39.2 to 68.5 | 37.2 to 70.1 | 49.9 to 86.1 | kvco, extracted |
 | startup t90 (ns) | at most 20 | 12.2 | 15.3 | 15.3 | 10.6 | startup, extracted |
 | gm_margin, worst of 30 seeds | at least 2 | | 3.11 | | | margin, extracted |
-| core_gm_margin, worst of 30 seeds, core alone | at least 2 | | 2.88 | | | margin in slitank_core.toml, extracted (finger-level) |
+| core_gm_margin, worst of 30 seeds, core alone | at least 2 | | 3.08 | | | margin in slitank_core.toml, extracted (finger-level) |
 | swing, single-ended peak (V) | at least 0.4 | | 0.538 | | | swing, extracted |
 | buffer_out, peak differential (mV) | at least 300 | 569 | 625 | 619 | 502 | buffer, schematic |
 | power (mW) | at most 19 | 17.8 | | | | whole, extracted |
