@@ -107,7 +107,7 @@ The stress bench runs range A and B at bank codes 0 (vtune 1.6 V) and 31 (vtune 
 
 Full scale is the start-up condition of the rows, and the PLL leaves it once the band is calibrated.
 
-The first run read 2.006 V on the pmos of an off tail transmission gate. Its gate sits at the supply while the unit's gate line, held by a 1 um pull-down, is kicked 28 mV below ground by the tail node's ripple through the unit's gate-drain capacitance. With 4 um pull-downs the line stays within 18 mV and the gate reads 1.995 V. What remains is the same effect everywhere a gate sits at the 1.98 V code or supply level: an on bank or range switch carries the tank's capacitor current, so its channel swings 10 to 17 mV either side of ground (n4p from -16.8 to +9.9 mV in range A code 31, schematic), and its gate-channel voltage passes 1.98 V by that much. The code pins themselves peak 2 to 9 mV above 1.98 V when driven high (b4 up to 1.989 V and t3 up to 1.983 V on the extracted core), because the bench feeds them through 1 kohm and the gates couple the switches' ripple back, so every device gated by a code against ground passes the row by that much whatever the core does. The row's limit equals the code level, and only gate drive held below the supply would meet it, at the cost of the switches' on-resistance at 1.62 V, which sets the bank's Q. That trade was not made, and the row stays open in ``signoff/pending`` at 1.996 V on the extracted core. The switch pull-downs count with their switches. The control inverters of the bank and the tail, whose gates are code pins too, are in none of the six groups. The drain-body junctions of the pair see the supply plus the swing (up to 2.47 V at the calibrated code), as in any centre-tapped NMOS tank. The bench prints them as GROUP_vjunction_v, and no row holds them.
+The first run (schematic) read 2.006 V on the pmos of an off tail transmission gate. Its gate sits at the supply while the unit's gate line, held by a 1 um pull-down, is kicked 28 mV below ground by the tail node's ripple through the unit's gate-drain capacitance. With 4 um pull-downs the line stays within 18 mV and the gate reads 1.995 V (schematic) and 1.996 V (extracted core). What remains is the same effect everywhere a gate sits at the 1.98 V code or supply level: an on bank or range switch carries the tank's capacitor current, so its channel swings 10 to 17 mV either side of ground (n4p from -16.8 to +9.9 mV in range A code 31, schematic), and its gate-channel voltage passes 1.98 V by that much. The code pins themselves peak 2 to 9 mV above 1.98 V when driven high (b4 up to 1.989 V and t3 up to 1.983 V on the extracted core), because the bench feeds them through 1 kohm and the gates couple the switches' ripple back, so every device gated by a code against ground passes the row by that much whatever the core does. The row's limit equals the code level, and only gate drive held below the supply would meet it, at the cost of the switches' on-resistance at 1.62 V, which sets the bank's Q. That trade was not made, and the row stays open in ``signoff/pending`` at 1.996 V on the extracted core. The switch pull-downs count with their switches. The control inverters of the bank and the tail, whose gates are code pins too, are in none of the six groups. The drain-body junctions of the pair see the supply plus the swing (up to 2.47 V at the calibrated code), as in any centre-tapped NMOS tank. The bench prints them as GROUP_vjunction_v, and no row holds them.
 
 Layout
 ------
@@ -118,7 +118,7 @@ The floorplan departs from the plan in these points, each for the reason given.
 
 - The varactor sits in the column between bank and pair rather than beside the bank, so its MIMs reach the rails without a strap across the bank's capacitor columns.
 - Code, bias and supply pins leave each block at its side edges and run straight out to the core's side edges. vss and vdd join on met3 buses at both sides and vbias on a met3 line at the left, so no wire crosses another block.
-- The pair is one row of 66 fingers at 0.44 um pitch in AABBBBAA groups with one end dummy at each end. Its halves are images of each other turned 180 degrees about the centre rather than mirrored, because mirrored gate bars would have to cross. Each gate bar runs under the drain bar of the other half, so the cross-coupling is spread along the row rather than crossing once at the line. Its extracted tail-to-drain capacitance is 40.1 fF on each side. The drain current from the row's far end runs about 29 um on a 2 um met2 bar, about 1.8 ohm, in series with the pair's own current and not with the tank's.
+- The pair is one row of 66 fingers at 0.44 um pitch in AABBBBAA groups with one end dummy at each end. Its halves are images of each other turned 180 degrees about the centre rather than mirrored, because mirrored gate bars would have to cross. Each gate bar runs under the drain bar of the other half, so the cross-coupling is spread along the row rather than crossing once at the line. Its tail-to-drain capacitance is 40.1 fF on each side in an extraction of the pair cell alone. The drain current from the row's far end runs about 29 um on a 2 um met2 bar, about 1.8 ohm by hand from the sheet value, in series with the pair's own current and not with the tank's.
 - The bank's control inverters sit on the left only, because one inverter serves both halves of a bit. The range switch is three parallel devices of 80 fingers on the line.
 - The tail DAC is a 5 x 7 grid of 8-finger slots. Each unit is a pair of slots placed point-symmetrically through the centre slot, which holds the reference diode as its own diffusion island, so every bit shares the reference's centroid. A dummy row above and below and a dummy finger at each row end form the ring.
 
