@@ -16,7 +16,7 @@ The frequency benches (kvco, swing, codechange, noise) start from the operating 
 Tank capacitance
 ----------------
 
-The first bank used a 4.5 um unit MIM, a 28 um range-pair MIM and a 9.3 um fixed pair. A small-signal .ac of the whole circuit at tt, run by hand outside the benches (tank admittance through a differential probe, resonance where its imaginary part crosses zero, schematic), gave a bank span of 0.58 pF against the 0.64 pF of the budget, a range-pair step of 0.66 pF against 0.61 pF, and range B's top at 0.89 pF against 1.077 pF. The unit's off-state capacitance had been taken as a fifth of its on-state value, and the large switch's junctions were larger than estimated. The unit became 4.73 um, the range-pair MIM 27 um and the fixed pair 11.5 um, which puts range A at 2.276 to 2.749 GHz and range B at 2.625 to 3.434 GHz in the same .ac at tt, against 2.28 to 2.74 and 2.63 to 3.43 GHz.
+The first bank used a 4.5 um unit MIM, a 28 um range-pair MIM and a 9.3 um fixed pair. A small-signal .ac of the whole circuit at tt, run by hand outside the benches (tank admittance through a differential probe, resonance where its imaginary part crosses zero, schematic), gave a bank span of 0.58 pF against the 0.64 pF of the budget, a range-pair step of 0.66 pF against 0.61 pF, and range B's top at 0.89 pF against 1.077 pF. The unit's off-state capacitance had been taken as a fifth of its on-state value, and the large switch's junctions were larger than estimated. The unit became 4.73 um, the range-pair MIM 27 um and the fixed pair 11.5 um, which puts range A at 2.276 to 2.749 GHz and range B at 2.625 to 3.434 GHz in the same .ac at tt, against 2.28 to 2.74 and 2.63 to 3.43 GHz. Once the core was drawn, the fixed pair was retrimmed to 8.9 um (see Fixed MIM retrim).
 
 Margin bench
 ------------

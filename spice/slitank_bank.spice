@@ -12,7 +12,7 @@ xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * fixed mim pair, anti-parallel, trimmed to range B top
 * 8.9 um after extraction, which added 0.29 pF of rails and wiring: range B
-* top 3.25 GHz at ss_hot against range A bottom 2.40 GHz at ff_cold (hand .ac)
+* top 3.278 GHz at ss_hot against range A bottom 2.412 GHz at ff_cold (hand .ac)
 xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 
@@ -22,7 +22,7 @@ xcrn tankn rangen sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * 600 um: ron about 1 ohm, q above 50 with the mims at 2.15 GHz
 xsr rangep range rangen vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=240
 + ad=150 as=151 pd=720 ps=723
-* 4 um pull-downs hold the nodes below 0.03 V 5 ns after the ramp
+* 4 um pull-downs hold the nodes at 0.031 V or less 5 ns after the ramp (ss_hot)
 xpdrp rangep range vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdrn rangen range vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
