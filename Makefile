@@ -7,16 +7,23 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 NETLISTS := core from build/layout/slitank_core_merged.spice (finger-merged extraction of the drawn layout), buffer and latch load from their schematics
 
-.PHONY: all test pytest layout extracted picture signoff pending stress yield crossings clean
+.PHONY: all test pytest model layout extracted picture signoff pending stress yield crossings clean
 
 # whole oscillator at typical: frequencies, buffer swing and power
 all: extracted
 	signoff sim signoff/slitank.toml whole --corner tt
 
-test: pytest extracted signoff pending
+test: model pytest extracted signoff pending
 
-pytest:
+pytest: model
 	python3 -m pytest -q -p no:cacheprovider tests
+
+# behavioural model of the oscillator
+model: build/model/slitank.osdi
+
+build/model/slitank.osdi: model/slitank.va
+	mkdir -p build/model
+	openvaf model/slitank.va -o $@
 
 # the core drawn from the kit's generators, with its gds and lef, under build/layout
 layout:
