@@ -43,9 +43,7 @@ vt3 t3src 0 pwl(0 {t3*vdd*(1-ramp)} 1n {t3*vdd} {tchange} {t3*vdd} {tchange+50p}
 rt3 t3src t3 1k
 
 * coil outside the core, centre tap on the supply
-* rails: extraction keeps no wire resistance, so the drawn rails' 31 mohm a side
-* (current-weighted, high-r sheet values) stands here
-.param rrail=0.031
+.include rails.spice
 xcoil coilp coiln vdd slitank_coil
 rrailp coilp tankp {rrail}
 rrailn coiln tankn {rrail}

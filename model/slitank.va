@@ -57,8 +57,11 @@ module slitank(outp, outn, vtune, rng, b0, b1, b2, b3, b4, t0, t1, t2, t3);
     localparam real cphase = 1e-9;
     localparam real gphase = 1e-18;
 
+    // a swing far from aref can take the linear width below zero
+    localparam real width_floor = 1e-3;
+
     real threshold, tail, bank, range, amplitude, x;
-    real cv, c, damping, f, swing;
+    real width, cv, c, damping, f, swing;
 
     analog begin
         // code pins
@@ -92,8 +95,9 @@ module slitank(outp, outn, vtune, rng, b0, b1, b2, b3, b4, t0, t1, t2, t3);
         x = amplitude - aref;
 
         // tank capacitance
+        width = max(vs + vs_slope * x, width_floor);
         cv = (cv_min + cv_min_slope * x) + (cv_span + cv_span_slope * x) / 2
-            * (1 - tanh((V(vtune) - (v0 + v0_slope * x)) / (vs + vs_slope * x)));
+            * (1 - tanh((V(vtune) - (v0 + v0_slope * x)) / width));
         c = c0 + c0_slope * x + range * cr + bank + cv;
 
         // damped resonance, none where the loss wins

@@ -125,7 +125,7 @@ def test_bad_parameter_files(name, message):
     ("l = -2e-9", "l = -2e-09 must be positive"),
     ("amp3 = 0", "amp3 = 0 must be positive"),
     ("cb4 = -1e-15", "must not be negative"),
-    ("vs_slope = 1.0", "varactor width"),
+    ("vs = 0", "varactor width"),
 ])
 def test_bad_values(tmp_path, line, message):
     name = line.split()[0]

@@ -120,13 +120,16 @@ class Bench:
             return "xdut.xcore." + inner.replace(".", "_")
         return path
 
-    def deck(self, name, parameters, stop, nodes):
-        lines = [f"{name}: slitank in the bench fixture",
-                 f".include {self.header}",
-                 f".include {self.netlist}"]
+    def includes(self, fixture="fixture.spice"):
+        """Include lines for the kit, the netlist, the spice/ levels it lacks and a fixture."""
+        lines = [f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {ROOT / 'spice' / file}"
                   for cell, file in LEVELS if cell not in self.cells]
-        lines.append(f".include {ROOT / 'benches' / 'fixture.spice'}")
+        lines.append(f".include {ROOT / 'benches' / fixture}")
+        return lines
+
+    def deck(self, name, parameters, stop, nodes):
+        lines = [f"{name}: slitank in the bench fixture"] + self.includes()
         lines.append(".param ramp=0 kick=20m tkick=0.2n")
         lines.append(".param " + " ".join(f"{key}={value}" for key, value in parameters.items()))
         vectors = " ".join(f"v({node})" for node in nodes)
@@ -141,15 +144,13 @@ class Bench:
                   ".end"]
         return "\n".join(lines) + "\n"
 
-    def run(self, name, parameters, stop=15e-9, nodes=("tankp", "tankn")):
-        """Run one transient and return the path of its wrdata file."""
+    def run_deck(self, name, text):
+        """Run one deck in the bench folder and return what ngspice printed."""
         self.folder.mkdir(parents=True, exist_ok=True)
         deck = self.folder / f"{name}.sp"
-        deck.write_text(self.deck(name, parameters, stop, nodes))
+        deck.write_text(text)
         (self.folder / ".spiceinit").write_text(
             "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-        output = self.folder / f"{name}.txt"
-        output.unlink(missing_ok=True)
         try:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
                                     capture_output=True, text=True, timeout=1800)
@@ -157,11 +158,19 @@ class Bench:
             raise BenchError("ngspice is not on PATH") from None
         except subprocess.TimeoutExpired:
             raise BenchError(f"{name}: ngspice ran past 30 minutes") from None
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        errors = [line for line in (result.stdout + result.stderr).splitlines()
+        printed = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(printed)
+        errors = [line for line in printed.splitlines()
                   if re.match(r"\s*error", line, re.IGNORECASE)]
         if result.returncode != 0 or errors:
             raise BenchError(f"{name}: ngspice failed ({errors[0] if errors else 'exit status ' + str(result.returncode)})")
+        return printed
+
+    def run(self, name, parameters, stop=15e-9, nodes=("tankp", "tankn")):
+        """Run one transient and return the path of its wrdata file."""
+        output = self.folder / f"{name}.txt"
+        output.unlink(missing_ok=True)
+        self.run_deck(name, self.deck(name, parameters, stop, nodes))
         if not output.exists() or output.stat().st_size == 0:
             raise BenchError(f"{name}: ngspice wrote no waveform")
         return output
@@ -174,27 +183,36 @@ def settled_swing(path, start=10e-9):
     return measure.amplitude(times, values, measure.MIN_CYCLES["amplitude"])
 
 
-def calibrated_code(bench, range_name, bank_code):
+def band_swing(bench, range_name, bank_code, tail_code):
+    """Settled swing of one band at vtune 0.9 V and the given tail code."""
+    name = f"cal_{range_name}{bank_code}_t{tail_code}"
+    return settled_swing(bench.run(name, band_parameters(range_name, bank_code, tail_code,
+                                                         TUNE_V)))
+
+
+def calibrated_code(bench, range_name, bank_code, swings=None):
+    """(code, swing) of the band; swings, if given, collects every tail code tried."""
+    swings = {} if swings is None else swings
+
     def swing_at(tail_code):
-        name = f"cal_{range_name}{bank_code}_t{tail_code}"
-        return settled_swing(bench.run(name, band_parameters(range_name, bank_code, tail_code,
-                                                             TUNE_V)))
+        swings[tail_code] = band_swing(bench, range_name, bank_code, tail_code)
+        return swings[tail_code]
     return lowest_code(swing_at)
 
 
-def report_calibrated_code(bench, range_name, bank_code):
+def report_calibrated_code(bench, range_name, bank_code, swings=None):
     """Find the band's calibrated code, print it and its swing, and return the code."""
-    code, swing = calibrated_code(bench, range_name, bank_code)
+    code, swing = calibrated_code(bench, range_name, bank_code, swings)
     print(f"cal_code = {code}")
     print(f"cal_swing_v = {swing:.4g}")
     return code
 
 
-def run_command(name, body):
+def run_command(name, body, errors=()):
     """Run body(bench) as a signoff command bench; a failure gives a message and status 1."""
     try:
         body(Bench())
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, *errors) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -19,6 +19,7 @@ REQUIRED = ("vdd", "l", "rs", "c0", "c0_slope", "cr") + BANK + (
     "cv_min", "cv_span", "v0", "vs",
     "cv_min_slope", "cv_span_slope", "v0_slope", "vs_slope", "aref") + SWINGS
 
+WIDTH_FLOOR = 1e-3
 CYCLES = 24
 POINTS_PER_CYCLE = 100
 TIMEOUT = 300
@@ -86,11 +87,9 @@ def check_parameters(parameters, source="parameters"):
     for name in ("rs", "cr") + BANK:
         if parameters[name] < 0:
             raise ModelError(f"{source}: {name} = {parameters[name]:g} must not be negative")
-    for name in SWINGS:
-        width = parameters["vs"] + parameters["vs_slope"] * (parameters[name] - parameters["aref"])
-        if width <= 0:
-            raise ModelError(f"{source}: the varactor width vs is {width:g} V at {name}, "
-                             "it must be positive")
+    if parameters["vs"] <= 0:
+        raise ModelError(f"{source}: the varactor width vs = {parameters['vs']:g} V "
+                         "must be positive")
 
 
 def model_card(name, parameters):
@@ -107,7 +106,7 @@ def tank_frequency(parameters, rng, code, tail, vtune):
         return 0.0
     amplitude = parameters[f"amp{tail}"]
     x = amplitude - parameters["aref"]
-    width = parameters["vs"] + parameters["vs_slope"] * x
+    width = max(parameters["vs"] + parameters["vs_slope"] * x, WIDTH_FLOOR)
     centre = parameters["v0"] + parameters["v0_slope"] * x
     varactor = (parameters["cv_min"] + parameters["cv_min_slope"] * x
                 + (parameters["cv_span"] + parameters["cv_span_slope"] * x) / 2
