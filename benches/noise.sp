@@ -12,8 +12,19 @@ iprobe tankn tankp dc 0 ac {probe}
 * input-referred noise current, in^2 = 4 k T F g, and Ps = g A^2 / 2 for a
 * differential amplitude A across a tank of loss g, so kT drops out:
 * L = 10 log10(in^2 / (g A)^2 (1 + (f0 / (2 Q df))^2))
+* the core's poly resistors take poly_loss of g and add 4 k T poly_loss to in^2
+* their own .noise sources are switched off first, because some model sets give
+* res_high_po no thermal noise and others do
 .control
 save v(tankp) v(tankn)
+
+* poly resistors of the core, found by cell in the deck and by name in the flat netlist
+set width=100000
+listing d > poly_deck.txt
+listing e > poly_flat.txt
+shell python3 $ROOT/tools/poly_resistors.py poly_deck.txt poly_flat.txt --under xdut.xcore --out poly_resistors.ctl
+source poly_resistors.ctl
+print poly_count
 
 * running amplitude
 tran 2p 15n 0 2p
@@ -32,6 +43,14 @@ noise v(tankp,tankn) iprobe lin 1 $f0 $f0
 let noise_current = inoise_spectrum
 set noise_current = "$&noise_current"
 
+* the same with the poly resistors quiet
+foreach resistor $poly_resistors
+  alter @{$resistor}[noisy] = 0
+end
+noise v(tankp,tankn) iprobe lin 1 $f0 $f0
+let quiet_current = inoise_spectrum
+set quiet_current = "$&quiet_current"
+
 * tank loss and q with the tail off
 alterparam t0=0
 alterparam t1=0
@@ -45,8 +64,37 @@ let slope = deriv(yimag)
 meas ac loss find yreal at=$f0
 meas ac dbdf find slope at=$f0
 let q = $f0*dbdf/(2*loss)
-let pn_1mhz_dbc = 10*log10(($noise_current/(loss*$swing))^2*(1 + ($f0/(2*q*1e6))^2))
-print q
+set loss = "$&loss"
+set q = "$&q"
+
+* poly share of the loss at f0: their ac resistance alone goes open, so the bias stays
+ac lin 1 $f0 $f0
+let with_poly = real(1/(v(tankp)-v(tankn)))
+set with_poly = "$&with_poly"
+foreach resistor $poly_resistors
+  alter @{$resistor}[ac] = 1e15
+  let kelvin = @{$resistor}[temp] + 273.15
+end
+set kelvin = "$&kelvin"
+ac lin 1 $f0 $f0
+let poly_loss = $with_poly - real(1/(v(tankp)-v(tankn)))
+let poly_loss_us = 1e6*poly_loss
+let poly_share_pct = 100*poly_loss/$loss
+
+* poly noise from nyquist in place of what .noise gave them
+let poly_noise = 4*1.380649e-23*$kelvin*poly_loss
+let poly_seen_pct = 100*($noise_current^2 - $quiet_current^2)/poly_noise
+let in2 = $quiet_current^2 + poly_noise
+let poly_noise_pct = 100*poly_noise/in2
+let leeson = (1 + ($f0/(2*$q*1e6))^2)/($loss*$swing)^2
+let pn_1mhz_dbc = 10*log10(in2*leeson)
+let pn_no_poly_dbc = 10*log10($quiet_current^2*leeson)
+echo q = $q
+print poly_loss_us
+print poly_share_pct
+print poly_seen_pct
+print poly_noise_pct
+print pn_no_poly_dbc
 print pn_1mhz_dbc
 .endc
 .end

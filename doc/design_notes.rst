@@ -52,7 +52,67 @@ The latch load first had 3 um latch pairs. A hand run of the buffer bench at tt 
 Noise estimate
 --------------
 
-ngspice gives the kit's res_high_po no thermal noise in .noise, because its resistance is a voltage-dependent expression. In a .noise run by hand at tt, a 20 kohm res_high_po alone gave an output noise of zero, where a plain 20 kohm resistor gave 18.2 nV/rtHz. The poly resistors (bank and varactor bias, range-pair bias) carry about an eighth of the tank loss in range B by hand estimate, so the Leeson estimate of the noise bench is optimistic by about 0.5 dB for that reason alone. It also takes the devices' noise at the operating point, where the pair conducts half the tail current on each side, instead of the switched pair of the running oscillator.
+The noise bench estimates range B's phase noise at bank code 0 and vtune 1.6 V with Leeson's formula in the form::
+
+    L(df) = 10 log10( in^2 / (g A)^2 * (1 + (f0 / (2 Q df))^2) )
+
+in^2 is the tank's input-referred noise current, g its loss, Q its quality factor and A the differential amplitude. A 15 ns transient from the kick gives A as the peak-to-peak swing of one tank node. An .ac run with the tail on gives f0, where the imaginary part of the tank admittance crosses zero, and a .noise run at f0 with the differential probe as its input gives in^2. An .ac run with the tail off gives g at f0 and Q from the slope of the susceptance.
+
+The core's poly resistors (the bank's and the range pair's off-state bias resistors, the varactor gate resistors, the vbias divider and the tail cell's buffer-bias resistor) take a conductance G_poly of the tank loss. The deck writes ngspice's listings of the deck and of the flattened netlist, and ``tools/poly_resistors.py`` picks every resistor inside an instance of a sky130_fd_pr__res_high_po cell below ``xdut.xcore``. It finds them by cell name, so the same deck serves the schematic and the flat extraction (17 resistors in either, ``--schematic`` at tt against the extracted run below), and a run in which it finds none stops with an ngspice error. G_poly is the fall of the tank's real admittance at f0, tail off, when the AC resistance of those resistors alone is set to 1e15 ohm. Their DC resistance is untouched, so the bias does not move. Their noise enters in^2 as 4kTG_poly, with T read from the resistors' own temperature in the simulator. Their own .noise sources are switched off first (``noisy`` = 0), so the noise is counted once whichever model set is loaded.
+
+An earlier form of this note held that ngspice gives res_high_po no thermal noise. That is true of a model set in which its resistance is a voltage-dependent expression. In the model set that signoff loads, each res_high_po is a head and a body resistor with a plain model card, and .noise gives both their thermal noise. The bench prints the noise that .noise gave them as a share of 4kTG_poly (poly_seen_pct), and it reads 99.96 to 100.09 % at the four corners. The figures before this change therefore already held the poly noise, and at tt the old deck read the same -122.65 dBc/Hz.
+
+The table gives the bench's figures (``signoff sim signoff/slitank.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 2``, extracted core). The last but one column is the estimate with the poly resistors' noise left out (pn_no_poly_dbc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 (GHz)
+     - g (uS)
+     - G_poly (uS)
+     - G_poly / g (%)
+     - Poly share of in^2 (%)
+     - L(1 MHz) without poly (dBc/Hz)
+     - L(1 MHz) (dBc/Hz)
+   * - tt
+     - 3.385
+     - 2061
+     - 152.0
+     - 7.38
+     - 0.52
+     - -122.68
+     - -122.65
+   * - ss_hot
+     - 3.278
+     - 2204
+     - 139.3
+     - 6.32
+     - 0.49
+     - -122.02
+     - -122.00
+   * - ss_cold
+     - 3.275
+     - 2216
+     - 147.8
+     - 6.67
+     - 0.47
+     - -123.61
+     - -123.59
+   * - ff_cold
+     - 3.497
+     - 1932
+     - 169.1
+     - 8.75
+     - 0.48
+     - -122.83
+     - -122.81
+
+A copy of the deck at tt, run by hand with ngspice's per-device noise summary (extracted core), splits G_poly by group. The bank's bias resistors take 80.2 uS, the range pair's 52.5 uS and the varactor gate resistors 19.4 uS. The vbias divider and the buffer-bias resistor take less than 0.01 uS, because the divider's tap is held by its 0.8 pF MIM and the buffer-bias resistor sees no tank signal. The poly share of in^2 is small beside their share of g, because in^2 is about 14 times 4kTg at the operating point, and the two pair devices give 93 % of it in the same run.
+
+The buffer's 400 ohm loads are left out of G_poly. Their noise reaches the tank only through the input pair's gate-drain capacitance, and in the same hand run it is worth 0.85 uS at the tank (0.6 % of G_poly). Their power comes from the buffer's tail current and not from the tank, so opening their AC resistance would measure a change of the buffer's input conductance rather than their own loss.
+
+The estimate still takes every device's noise at the DC operating point, where each side of the pair conducts half the tail current, instead of the switched, cyclostationary noise of the running oscillator. It has no upconverted flicker noise (no 1/f^3 region), no tail noise mixed from 2f0 and no AM-to-PM conversion in the varactor, and it takes the tank's small-signal Q with the tail off. It compares corners and design changes. A phase-noise prediction needs a periodic noise analysis, which ngspice 45 does not offer.
 
 Calibrated tail code
 --------------------
