@@ -55,6 +55,11 @@ def measure_tuning(bench):
     def calibrated_code(table):
         return calibrate.lowest_code(lambda code: table[code - 1])[0]
 
+    for range_name in modelfit.RANGES:
+        codes_of_band = [calibrated_code(tables[(range_name, code)]) for code in range(32)]
+        print(f"# calibrated tail code, range {range_name}, bank codes 0 to 31:",
+              " ".join(str(code) for code in codes_of_band))
+
     runs = (cases(fit, tables, lambda table: calibrate.FULL_SCALE, "full")
             + cases(fit, tables, calibrated_code, "calibrated"))
     (bench.folder / "parameters").mkdir(exist_ok=True)

@@ -444,17 +444,19 @@ proc draw_slitank_bank {} {
     slitank_bank_paint via3 [expr {-$uvbias - 0.5}] [expr {$yf + 9.0}] \
         [expr {-$uvbias + 0.5}] [expr {$yf + 12.0}]
 
-    # range pair
+    # range pair, lengthened downwards only
     set yb [expr {$yf + 28.0}]
     set yc [expr {$yb + 10.0}]
+    set lrange 29.5
+    set ymim [expr {$yc - ($lrange - 27.0) / 2.0}]
     set urange [expr {$uinner + 14.43}]
-    slitank_bank_device xcrp sky130_fd_pr__cap_mim_m3_1 {w 27 l 27} \
-        [expr {-$urange}] $yc h
-    slitank_bank_device xcrn sky130_fd_pr__cap_mim_m3_1 {w 27 l 27} \
-        $urange $yc 0
+    slitank_bank_device xcrp sky130_fd_pr__cap_mim_m3_1 [list w 27 l $lrange] \
+        [expr {-$urange}] $ymim h
+    slitank_bank_device xcrn sky130_fd_pr__cap_mim_m3_1 [list w 27 l $lrange] \
+        $urange $ymim 0
     foreach s {-1 1} side {p n} {
-        slitank_bank_paint m4 [expr {$s * 29.5}] [expr {$yc - 13.0}] \
-            [expr {$s * ($urange - 14.035 + 0.5)}] [expr {$yc + 13.0}]
+        slitank_bank_paint m4 [expr {$s * 29.5}] [expr {$ymim - $lrange / 2.0 + 0.5}] \
+            [expr {$s * ($urange - 14.035 + 0.5)}] [expr {$ymim + $lrange / 2.0 - 0.5}]
         slitank_bank_label range$side m3 [expr {$s * $uinner}] [expr {$yc - 2.0}] \
             [expr {$s * ($uinner + 2.0)}] [expr {$yc + 2.0}]
     }

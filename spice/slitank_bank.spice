@@ -17,8 +17,10 @@ xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 
 * range pair: on minus off 0.61 pF differential
-xcrp tankp rangep sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcrn tankn rangen sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* 29.5 um long, not 27: the model put range A bottom at ff_cold 0.7 MHz above
+* 2.45 GHz at the calibrated code, and 65 fF more centres range A between corners
+xcrp tankp rangep sky130_fd_pr__cap_mim_m3_1 w=27 l=29.5
+xcrn tankn rangen sky130_fd_pr__cap_mim_m3_1 w=27 l=29.5
 * 600 um: ron about 1 ohm, q above 50 with the mims at 2.15 GHz
 xsr rangep range rangen vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=240
 + ad=150 as=151 pd=720 ps=723
