@@ -219,6 +219,22 @@ The first extraction put about 0.29 pF more on the tank than the schematic witho
 
 Range B's top keeps 2.8 % above 3.19 GHz at ss_hot and range A's bottom 1.6 % below 2.45 GHz at ff_cold in this small-signal view. The range rows themselves are the model's, at the swing, and stay pending until the model exists.
 
+Oscillator model
+----------------
+
+The model (``model/slitank.va``) holds the phase in cycles on an internal node and integrates the frequency of the architecture's equations through ddt. Its parameters belong to one band and one tail setting, and the tuning and agreement benches fit them from their own block runs of the extracted core at the corner they run at (``tools/modelfit.py``). Neither bench reads a file of the other.
+
+- The coil and the bank come from one deck of .ac runs with the tail off at vtune 0.9 V. A differential probe reads the core's admittance at 2.8 GHz for each of the 64 codes, and a probe across the coil gives its inductance and series resistance, rails included. A least-squares fit of a base, the range step and the five bit weights to the 64 capacitances leaves at most 0.5 fF of residual at every corner.
+- The swing per tail code comes from the calibration of ``tools/calibrate.py`` at bank codes 0 and 31 of each range, plus a run at full scale. Each band's table is linear in the code through the measured points and zero, and a band between the two ends takes a table interpolated linearly in 1/C, because the tank's parallel resistance, which sets the current-limited swing, goes as 1/C.
+- The capacitance that depends on the swing (pair, buffer input and varactor) comes from driven-sine transients. The bench drives the tank nodes of the core in antiphase at 2.8 GHz with the tail on, at seven vtune points from 0.2 to 1.6 V and at amplitudes on a 0.2 V grid that bracket the running swings, once with the tail at full scale and once at the mean of the four calibrated codes. The fundamental quadrature current over whole cycles from 2.3 to 5 ns gives C. A tanh curve in vtune is fitted at each amplitude, and the model interpolates the curve's four terms linearly in amplitude between the two grid points around the band's swing. The driven tail code nearest the band's own is used, because the pair's capacitance follows its current.
+- Three driven runs at the mean full-scale swing give the range step and the whole-bank step at large signal, and the .ac bit weights are scaled to that bank step. At tt the large-signal range step was 0.5519 pF against 0.5543 pF by .ac, and the bank step 0.6289 against 0.6299 pF.
+
+The varactor's minimum cannot be told apart from the fixed capacitance in these fits, so cv_min is zero and c0 holds both. The amplitude that the model uses is the table's swing of the band at its tail code. It does not solve for the swing from the tank loss.
+
+The tuning bench runs the model over the 32 codes of each range at vtune 0.2 and 1.6 V, at full scale and at each band's calibrated code, all in one transient of one deck with an instance a case. The agreement bench runs 12 transients of the extracted core with the coil, 20 ns each, and takes the frequency from the zero crossings after 10 ns. It compares them with the model at the same codes, fitted as the tuning bench fits it.
+
+The first run of the model rows at every corner (``signoff sim signoff/slitank.toml tuning agreement --corner ss_hot,ss_cold,ff_cold -j 3`` and the same at tt, extracted core) met every row but range_a_low, which read 2.4507 GHz at ff_cold against at most 2.45 GHz. That is range A's bottom at the calibrated code, where the smaller swing leaves less of the pair's and the varactor's capacitance on the tank than at full scale (2.4293 GHz). Range A's top at ss_hot had 4.2 % to spare (2.6564 GHz) and range B's top 1.8 % (3.2475 GHz), so range A alone sat too high. The range pair's MIMs went from 27 x 27 um to 27 x 29.5 um, lengthened downwards in the layout script, which adds about 65 fF to range A only. Range B's top moved by less than 0.3 %, because the off switch's capacitance in series keeps the MIMs out of range B. The rerun (``signoff sim signoff/slitank.toml tuning --corner ff_cold,ss_hot -j 2``, extracted core) read range A's bottom at 2.4153 GHz at ff_cold and its top at 2.603 GHz at ss_hot, and range B's top at 3.2402 GHz at ss_hot.
+
 Supply pushing
 --------------
 
