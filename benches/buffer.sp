@@ -11,7 +11,7 @@ iref vdd iref 100u
 rref vdd iref 1meg
 
 * tail dac off; only its buffer bias is used
-xbias vdd nbias iref 0 0 0 0 vdd 0 slitank_tail
+xbias vdd nbias iref 0 0 0 0 vdd 0 vdd 0 slitank_tail
 
 * tank stand-in: 0.4 V peak a side around vdd through 200 ohm
 vinp srcp 0 sin({vdd} {amp} {fin} 0 0 0)

@@ -20,18 +20,25 @@ import measure  # noqa: E402
 BANDS = [("a", 0, 1.6), ("a", 31, 0.2), ("b", 0, 1.6), ("b", 31, 0.2)]
 WINDOW = (10e-9, 15e-9)
 CORE = "xdut.xcore."
+VLOW = CORE + "vlow"
+VBIAS = CORE + "vbias"
+
+
+def bank_inner(net):
+    if net in ("0", "range", VLOW, VBIAS) or net.startswith("b"):
+        return net
+    return CORE + "xbank." + net
 
 
 def bank_devices():
     devices = [("xsr", "rangep", "range", "rangen", "0"),
-               ("xpdrp", "rangep", "range", "0", "0"),
-               ("xpdrn", "rangen", "range", "0", "0")]
+               ("xpdrp", "rangep", "range", VLOW, "0"),
+               ("xpdrn", "rangen", "range", VLOW, "0")]
     switches = [(f"xs{bit}", f"n{bit}p", f"b{bit}", f"n{bit}n", "0") for bit in range(5)]
-    switches += [(f"xpd{bit}{side}", f"n{bit}{side}", f"b{bit}", "0", "0")
+    switches += [(f"xpd{bit}{side}", f"n{bit}{side}", f"b{bit}", VLOW, "0")
                  for bit in range(5) for side in "pn"]
-    inner = lambda net: net if net in ("0", "range") or net.startswith("b") else CORE + "xbank." + net
-    return ([(name, inner(d), inner(g), inner(s), b) for name, d, g, s, b in devices],
-            [(name, inner(d), inner(g), inner(s), b) for name, d, g, s, b in switches])
+    return ([(name, bank_inner(d), bank_inner(g), bank_inner(s), b) for name, d, g, s, b in devices],
+            [(name, bank_inner(d), bank_inner(g), bank_inner(s), b) for name, d, g, s, b in switches])
 
 
 def tail_devices():
@@ -40,6 +47,23 @@ def tail_devices():
     devices.append(("xref", "iref", "iref", "0", "0"))
     devices += [(f"xtg{bit}n", "iref", f"t{bit}", inner(f"g{bit}"), "0") for bit in range(4)]
     devices += [(f"xtg{bit}p", "iref", inner(f"t{bit}b"), inner(f"g{bit}"), "vdd") for bit in range(4)]
+    devices += [(f"xpg{bit}", inner(f"g{bit}"), inner(f"t{bit}b"), VLOW, "0") for bit in range(4)]
+    return devices
+
+
+def control_devices():
+    devices = [("xinvrp", "rangeb", "range", VBIAS, VBIAS),
+               ("xinvrn", "rangeb", "range", VLOW, "0")]
+    for bit in range(5):
+        devices += [(f"xinv{bit}p", f"n{bit}b", f"b{bit}", VBIAS, VBIAS),
+                    (f"xinv{bit}n", f"n{bit}b", f"b{bit}", VLOW, "0")]
+    devices.append(("xclamp", VLOW, "start", "0", "0"))
+    devices = [(name, bank_inner(d), bank_inner(g), bank_inner(s), bank_inner(b))
+               for name, d, g, s, b in devices]
+    for bit in range(4):
+        inverted = CORE + f"xtail.t{bit}b"
+        devices += [(f"xib{bit}p", inverted, f"t{bit}", VBIAS, "vdd"),
+                    (f"xib{bit}n", inverted, f"t{bit}", VLOW, "0")]
     return devices
 
 
@@ -54,6 +78,7 @@ GROUPS = {
     "varactor": [("xvp", "vtune", CORE + "xvaractor.gatep", "vtune", "0"),
                  ("xvn", "vtune", CORE + "xvaractor.gaten", "vtune", "0")],
     "tail": tail_devices(),
+    "controls": control_devices(),
     "buffer_input": [("xinp", "clkn", "tankp", "xdut.xbuffer.source", "0"),
                      ("xinn", "clkp", "tankn", "xdut.xbuffer.source", "0")],
 }

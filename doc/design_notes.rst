@@ -6,7 +6,7 @@ Each entry is a failure met while building the oscillator, with its cause and it
 Ports
 -----
 
-The bank makes vbias and the varactor uses it, so slitank_bank has a vbias port, and slitank_core has an nbias port that carries the tail cell's buffer bias to the buffer. The architecture's port lists leave both out. The buffer bias leaves the reference through 2 kohm, so the pair's tail ripple, coupled back through the DAC gates, stays off the buffer's tail.
+The bank makes vbias and vlow, which the varactor and the tail DAC use, so slitank_bank and slitank_tail have vbias and vlow ports, and slitank_core has an nbias port that carries the tail cell's buffer bias to the buffer. The architecture's port lists leave them out. The buffer bias leaves the reference through 2 kohm, so the pair's tail ripple, coupled back through the DAC gates, stays off the buffer's tail.
 
 Starting the frequency benches
 ------------------------------
@@ -124,7 +124,7 @@ A plain deck cannot hand a code from one run to the next through a script, so kv
 Device stress at ff_cold
 ------------------------
 
-The stress bench runs range A and B at bank codes 0 (vtune 1.6 V) and 31 (vtune 0.2 V), each at its own calibrated code, and takes the largest gate-source, gate-drain and drain-source voltage of every device group over 10 to 15 ns. At the calibrated code the swing-driven stresses of the plan are far inside 1.98 V. The table gives the largest gate-source, gate-drain or drain-source voltage (oxide) and the largest drain or source to body voltage (junction) of each group over the four bands (``make stress``, extracted core, record in ``doc/records/stress_ff_cold.txt``).
+The stress bench runs range A and B at bank codes 0 (vtune 1.6 V) and 31 (vtune 0.2 V), each at its own calibrated code, and takes the largest gate-source, gate-drain and drain-source voltage of every device group over 10 to 15 ns. The switch pull-downs count with their switches and the tail's gate pull-downs with the tail. The controls group holds the control inverters of the bank and the tail and the start clamp. The table gives the largest gate-source, gate-drain or drain-source voltage (oxide) and the largest drain or source to body voltage (junction) of each group over the four bands (``make stress``, extracted core, record in ``doc/records/stress_ff_cold.txt``). The row is met at 1.941 V.
 
 .. list-table::
    :header-rows: 1
@@ -136,38 +136,85 @@ The stress bench runs range A and B at bank codes 0 (vtune 1.6 V) and 31 (vtune 
      - Full scale, junction (V)
    * - pair
      - 1.073
-     - 2.468
-     - 2.360
-     - 3.129
+     - 2.466
+     - 2.357
+     - 3.127
    * - range switch
-     - 1.989
-     - 1.695
+     - 1.935
+     - 1.696
      - 2.172
      - 2.163
    * - bank switches
-     - 1.994
+     - 1.941
      - 1.731
-     - 2.256
-     - 2.250
+     - 2.255
+     - 2.248
    * - varactor
-     - 1.438
+     - 1.440
      - 1.600
-     - 1.678
+     - 1.680
      - 1.601
    * - tail
-     - 1.996
-     - 2.000
-     - 1.306
-     - 1.306
+     - 1.441
+     - 1.950
+     - 1.307
+     - 1.307
+   * - controls
+     - 1.935
+     - 1.934
+     - 1.960
+     - 1.947
    * - buffer input
-     - 1.229
+     - 1.228
      - 1.995
-     - 1.698
-     - 2.020
+     - 1.697
+     - 2.019
 
-Full scale is the start-up condition of the rows, and the PLL leaves it once the band is calibrated.
+Full scale is the start-up condition of the rows, and the PLL leaves it once the band is calibrated. The drain-body junctions of the pair see the supply plus the swing (up to 2.47 V at the calibrated code), as in any centre-tapped NMOS tank. The bench prints them as GROUP_vjunction_v, and no row holds them.
 
-The first run (schematic) read 2.006 V on the pmos of an off tail transmission gate. Its gate sits at the supply while the unit's gate line, held by a 1 um pull-down, is kicked 28 mV below ground by the tail node's ripple through the unit's gate-drain capacitance. With 4 um pull-downs the line stays within 18 mV and the gate reads 1.995 V (schematic) and 1.996 V (extracted core). What remains is the same effect everywhere a gate sits at the 1.98 V code or supply level: an on bank or range switch carries the tank's capacitor current, so its channel swings 10 to 17 mV either side of ground (n4p from -16.8 to +9.9 mV in range A code 31, schematic), and its gate-channel voltage passes 1.98 V by that much. The code pins themselves peak 2 to 9 mV above 1.98 V when driven high (b4 up to 1.989 V and t3 up to 1.983 V on the extracted core), because the bench feeds them through 1 kohm and the gates couple the switches' ripple back, so every device gated by a code against ground passes the row by that much whatever the core does. The row's limit equals the code level, and only gate drive held below the supply would meet it, at the cost of the switches' on-resistance at 1.62 V, which sets the bank's Q. That trade was not made, and the row stays open in ``signoff/pending`` at 1.996 V on the extracted core. The switch pull-downs count with their switches. The control inverters of the bank and the tail, whose gates are code pins too, are in none of the six groups. The drain-body junctions of the pair see the supply plus the swing (up to 2.47 V at the calibrated code), as in any centre-tapped NMOS tank. The bench prints them as GROUP_vjunction_v, and no row holds them.
+At the calibrated code the swing-driven stresses of the plan are far inside 1.98 V. The row was set instead by gates held at the 1.98 V code or supply level over a node that rides a few mV below ground. Two mends were made.
+
+The first run (schematic) read 2.006 V on the pmos of an off tail transmission gate. Its gate sits at the supply while the unit's gate line, held by a 1 um pull-down, is kicked 28 mV below ground by the tail node's ripple through the unit's gate-drain capacitance. With 4 um pull-downs the line stays within 18 mV and the row read 1.995 V (schematic) and 1.996 V (extracted core). The rest was the same effect elsewhere. An on bank or range switch carries the tank's capacitor current, so its channel swings 10 to 17 mV either side of its pull-down's source (n4p from -16.8 to +9.9 mV in range A code 31, schematic). The code pins themselves peak 2 to 9 mV above 1.98 V when driven high (b4 up to 1.989 V and t3 up to 1.983 V on the extracted core), because the bench feeds them through 1 kohm and the gates couple the switches' ripple back.
+
+The second mend puts those sources on a low rail of their own. A 250 ohm high-po piece at the foot of the vbias divider makes vlow, about 2.5 % of vdd (46 to 57 mV in the stress runs, extracted core), with a 20 um MIM to vss. The bank and range pull-downs, the bank's control inverters' nmos and the tail's gate pull-downs and inverter nmos have their sources on vlow, so every on switch channel and every low gate line stays above ground. A tail code pin driven low dips about 1 mV below ground, and with the tail inverters' pmos sources still on vdd the row read 1.982 V (stress, ff_cold, schematic), so those sources moved to vbias. At power-up the switch nodes unload the charge of their MIMs into vlow, and without help the range node read 0.553 V 5 ns after the ramp (startup, ss_hot, schematic) against the 0.1 V of the range_node row. A start clamp, a 100 um nfet from vlow to vss, now takes that charge. Its gate is pulsed by a 14 um MIM from vdd and discharged by a 22 um high-po resistor to vss, with a time constant of about 16 ns, so the clamp lets go about 15 ns after the ramp and vlow is back at 42 mV by 20 ns (a copy of the startup deck at ss_hot with start and vlow saved, extracted core).
+
+The extracted core then reads 1.941 V, with the bank switches highest (table above). The rows that vlow could move stay met on the extracted core, as the table shows (``signoff sim signoff/slitank.toml BENCH --corner CORNER`` and ``signoff run signoff/slitank_core.toml``, and for the figures before vlow ``make test`` in a fresh clone, 2026-12-25). range_node loses most, and keeps 20 % of margin at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench, corner
+     - Before vlow
+     - With vlow
+   * - range_node (V)
+     - startup, ss_hot
+     - 0.031
+     - 0.080
+   * - range_node (V)
+     - startup, ss_cold
+     - 0.012
+     - 0.049
+   * - startup t90 (ns)
+     - startup, ss_hot
+     - 15.3
+     - 15.3
+   * - startup t90 (ns)
+     - startup, ss_cold
+     - 15.3
+     - 15.8
+   * - gm_margin, worst of 30 seeds
+     - margin, ss_hot
+     - 3.11
+     - 3.08
+   * - core_gm_margin, worst of 30 seeds
+     - margin (core configuration), ss_hot
+     - 3.08
+     - 3.05
+   * - code_settle (%)
+     - codechange, ss_hot
+     - 0.048
+     - 0.047
 
 Layout
 ------
@@ -177,7 +224,8 @@ The core is one Magic cell drawn by ``layout/slitank_core.tcl``, which sources o
 The floorplan departs from the plan in these points, each for the reason given.
 
 - The varactor sits in the column between bank and pair rather than beside the bank, so its MIMs reach the rails without a strap across the bank's capacitor columns.
-- Code, bias and supply pins leave each block at its side edges and run straight out to the core's side edges. vss and vdd join on met3 buses at both sides and vbias on a met3 line at the left, so no wire crosses another block.
+- Code, bias and supply pins leave each block at its side edges and run straight out to the core's side edges. vss and vdd join on met3 buses at both sides, vbias on a met3 line at the left and vlow on one at the right, so no wire crosses another block. Inside the tail DAC, vbias and vlow cross between the left and the right switches on a met3 and a met4 line along its bottom edge.
+- The vlow MIM sits above bit 4 on the right of the bank, and the start clamp and the vlow resistor beside the fixed pair on the right, where the periphery had room.
 - The pair is one row of 66 fingers at 0.44 um pitch in AABBBBAA groups with one end dummy at each end. Its halves are images of each other turned 180 degrees about the centre rather than mirrored, because mirrored gate bars would have to cross. Each gate bar runs under the drain bar of the other half, so the cross-coupling is spread along the row rather than crossing once at the line. Its tail-to-drain capacitance is 40.1 fF on each side in an extraction of the pair cell alone. The drain current from the row's far end runs about 29 um on a 2 um met2 bar, about 1.8 ohm by hand from the sheet value, in series with the pair's own current and not with the tank's.
 - The bank's control inverters sit on the left only, because one inverter serves both halves of a bit. The range switch is three parallel devices of 80 fingers on the line.
 - The tail DAC is a 5 x 7 grid of 8-finger slots. Each unit is a pair of slots placed point-symmetrically through the centre slot, which holds the reference diode as its own diffusion island, so every bit shares the reference's centroid. A dummy row above and below and a dummy finger at each row end form the ring.
@@ -222,7 +270,7 @@ Range B's top keeps 2.8 % above 3.19 GHz at ss_hot and range A's bottom 1.6 % be
 Supply pushing
 --------------
 
-At tt, bank code 16, vtune 0.9 V and full-scale tail, the frequency moves from 2.5181 to 2.5096 GHz in range A and from 2.9320 to 2.9214 GHz in range B when the supply goes from 1.7 to 1.9 V, that is -42 and -53 MHz/V, close to the Kvco itself (``signoff sim signoff/slitank.toml whole --corner tt --at vdd=1.7,1.9``, extracted core). A probe of the schematic outside the benches, with vbias held at a fixed 1.26 V, read -17 and -22 MHz/V, so most of the pushing comes from vbias, which follows the supply through its divider and sets the varactor gates' bias and the off switch nodes. That probe was not repeated on the extracted core. A vbias that does not follow the supply was considered for the stress row and not taken, because the calibrated code already keeps the off switch nodes at 1.73 V and the row's remaining excess comes from the on switches, which vbias does not reach. The loop filter of the PLL must reject supply noise with this pushing in mind.
+At tt, bank code 16, vtune 0.9 V and full-scale tail, the frequency moves from 2.5166 to 2.5081 GHz in range A and from 2.9289 to 2.9181 GHz in range B when the supply goes from 1.7 to 1.9 V, that is -42.5 and -54 MHz/V, close to the Kvco itself (``signoff sim signoff/slitank.toml whole --corner tt --at vdd=1.7,1.9``, extracted core with vlow). Before vlow the same run read -42 and -53 MHz/V. A probe of the schematic outside the benches, with vbias held at a fixed 1.26 V, read -17 and -22 MHz/V, so most of the pushing comes from vbias, which follows the supply through its divider and sets the varactor gates' bias and the off switch nodes. That probe was not repeated on the extracted core. A vbias that does not follow the supply was considered for the stress row and not taken, because the calibrated code already kept the off switch nodes at 1.73 V and the excess came from the on switches, which vbias does not reach and vlow now mends. vlow follows the supply through the same divider. The loop filter of the PLL must reject supply noise with this pushing in mind.
 
 Crossings
 ---------

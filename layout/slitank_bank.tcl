@@ -152,8 +152,8 @@ proc slitank_bank_mos {name type w nf s u y} {
         [expr {$s * $u}] $y $orient
 }
 
-# single-finger nfet: drain up to m3, source tied to the ring, ring up to
-# the vss track, gate down to the control track
+# single-finger nfet: drain up to m3, source up to the vlow track, ring up
+# to the vss track, gate down to the control track
 proc slitank_bank_tied {name w s u yb} {
     slitank_bank_mos $name sky130_fd_pr__nfet_01v8 $w 1 $s $u $yb
     set xd [expr {$s * ($u - 0.22)}]
@@ -161,8 +161,7 @@ proc slitank_bank_tied {name w s u yb} {
     set xr [expr {$s * ($u + 0.79)}]
     slitank_bank_stack $xd $yb
     slitank_bank_via via1 $xs $yb
-    slitank_bank_via via1 $xr $yb
-    slitank_bank_paint m2 $xs [expr {$yb - 0.18}] $xr [expr {$yb + 0.18}]
+    slitank_bank_paint m2 [expr {$xs - 0.13}] [expr {$yb - 0.18}] [expr {$xs + 0.13}] [expr {$yb + 1.95}]
     slitank_bank_paint m1 [expr {$xr - 0.085}] $yb [expr {$xr + 0.085}] [expr {$yb + 2.85}]
     slitank_bank_via via1 $xr [expr {$yb + 2.65}]
 
@@ -282,6 +281,91 @@ proc slitank_bank_controls {port inverted yb toutl toutr uleft uvss upd} {
     return [list $port m2 {*}$rect]
 }
 
+# start clamp, with the divider's foot resistor beside it
+proc slitank_bank_start {yc uvssr uvlow yvlow} {
+    set cx [expr {$uvssr - 39.0}]
+    set rx [expr {$cx + 13.0}]
+    set sx [expr {$cx + 18.5}]
+    set ux [expr {$uvssr - 9.4}]
+    set uy [expr {$yc - 1.0}]
+    set ys [expr {$yc - 8.3}]
+    set yvss [expr {$yc - 5.8}]
+
+    slitank_bank_device xclamp sky130_fd_pr__nfet_01v8 {w 5 l 0.15 nf 20} $cx $yc
+    slitank_bank_device xrlow sky130_fd_pr__res_high_po_2p85 {l 1.05} $rx $yc
+    slitank_bank_device xrstart sky130_fd_pr__res_high_po_0p35 {l 22} [expr {$cx + 6.5}] $ys 90
+    slitank_bank_device xcstart sky130_fd_pr__cap_mim_m3_1 {w 14 l 14} $ux $uy
+
+    # clamp drains up to the vlow bar, sources down to the source bar
+    for {set j 0} {$j <= 20} {incr j} {
+        set x [expr {$cx - 4.8 + 0.48 * $j}]
+        if {$j % 2} {
+            slitank_bank_via via1 $x [expr {$yc + 1.9}]
+        } else {
+            slitank_bank_via via1 $x [expr {$yc - 1.9}]
+        }
+    }
+    slitank_bank_paint m2 [expr {$cx - 4.45}] [expr {$yc + 1.6}] \
+        [expr {$rx + 0.13}] [expr {$yc + 2.2}]
+    slitank_bank_paint m2 [expr {$cx - 4.93}] [expr {$yc - 2.2}] \
+        [expr {$cx + 4.93}] [expr {$yc - 1.6}]
+
+    # gate bars joined at the right end, then out to start
+    slitank_bank_paint m1 [expr {$cx - 4.76}] [expr {$yc + 2.66}] \
+        [expr {$cx + 5.42}] [expr {$yc + 2.89}]
+    slitank_bank_paint m1 [expr {$cx - 4.76}] [expr {$yc - 2.89}] \
+        [expr {$cx + 5.42}] [expr {$yc - 2.66}]
+    slitank_bank_paint m1 [expr {$cx + 5.14}] [expr {$yc - 2.89}] \
+        [expr {$cx + 5.42}] [expr {$yc + 2.89}]
+    slitank_bank_paint m1 [expr {$cx + 5.14}] [expr {$yc - 0.2}] \
+        [expr {$cx + 6.1}] [expr {$yc + 0.2}]
+    slitank_bank_via via1 [expr {$cx + 6.0}] $yc
+    slitank_bank_paint m2 [expr {$cx + 5.87}] [expr {$yc - 0.18}] \
+        [expr {$sx + 0.3}] [expr {$yc + 0.18}]
+    slitank_bank_label start m2 [expr {$cx + 7.0}] [expr {$yc - 0.18}] \
+        [expr {$cx + 8.0}] [expr {$yc + 0.18}]
+
+    # vlow resistor: top to the vlow bar, bottom to the vss track
+    slitank_bank_via via1 $rx [expr {$yc + 1.9}]
+    slitank_bank_via via1 $rx [expr {$yc - 1.8}]
+    slitank_bank_paint m2 [expr {$rx - 0.13}] [expr {$yvss - 0.3}] \
+        [expr {$rx + 0.13}] [expr {$yc - 1.62}]
+
+    # vlow bar down to the vlow crossing on m3
+    set xv [expr {$cx + 8.0}]
+    slitank_bank_via via2 $xv [expr {$yc + 1.9}]
+    slitank_bank_paint m3 [expr {$xv - 0.3}] [expr {$yvlow - 0.3}] \
+        [expr {$xv + 0.3}] [expr {$yc + 2.2}]
+    slitank_bank_via via2 $xv $yvlow
+
+    # vss track to the vss bus, from the clamp sources and the start resistor
+    slitank_bank_paint m2 [expr {$cx - 5.7}] [expr {$yvss - 0.3}] \
+        [expr {$uvssr + 0.6}] [expr {$yvss + 0.3}]
+    slitank_bank_via via2 $uvssr $yvss 1.0 0.4
+    slitank_bank_paint m2 [expr {$cx - 4.93}] $yvss [expr {$cx - 4.33}] [expr {$yc - 1.6}]
+    slitank_bank_via via1 [expr {$cx - 5.5}] $ys 0 0 h
+    slitank_bank_paint m2 [expr {$cx - 5.63}] $ys [expr {$cx - 5.37}] $yvss
+
+    # start: resistor end, gate line and the capacitor's top plate
+    slitank_bank_stack $sx $ys h
+    slitank_bank_paint m3 [expr {$sx - 0.3}] [expr {$ys - 0.2}] [expr {$sx + 0.3}] [expr {$yc + 0.3}]
+    slitank_bank_via via2 $sx $yc
+    slitank_bank_paint m3 [expr {$sx - 0.3}] [expr {$yc - 0.3}] [expr {$ux - 9.4}] [expr {$yc + 0.3}]
+    slitank_bank_via via3 [expr {$ux - 9.5}] $yc
+    slitank_bank_paint m4 [expr {$ux - 9.8}] [expr {$yc - 1.2}] [expr {$ux - 7.0}] [expr {$yc + 1.2}]
+
+    # capacitor's bottom plate up to the vdd track
+    slitank_bank_paint m3 [expr {$ux - 3.0}] [expr {$uy + 6.5}] [expr {$ux + 3.0}] [expr {$uy + 8.25}]
+    slitank_bank_via via2 $ux [expr {$uy + 7.7}] 5.0 0.6
+}
+
+# vlow track of a row, from the left inverter's source to the vlow bus
+proc slitank_bank_vlow {yb uin uvlow} {
+    slitank_bank_paint m2 [expr {-$uin - 0.35}] [expr {$yb + 1.55}] \
+        [expr {$uvlow + 0.6}] [expr {$yb + 1.95}]
+    slitank_bank_via via2 $uvlow [expr {$yb + 1.75}] 1.0 0.28 h
+}
+
 proc draw_slitank_bank {} {
     global slitank_bank_units slitank_bank_fingers
 
@@ -320,7 +404,8 @@ proc draw_slitank_bank {} {
     set uvbias [expr {$uip + 6.8}]
     set uleft [expr {$uip + 8.8}]
     set uvssr [expr {$urb + 13.8}]
-    set uright [expr {$urb + 15.8}]
+    set uvlow [expr {$urb + 16.8}]
+    set uright [expr {$urb + 18.8}]
     set left [dict create pd $upd rb $urb invn $uin invp $uip vss $uvss vbias $uvbias]
     set right [dict create pd $upd rb $urb vss $uvssr]
     set pins {}
@@ -372,10 +457,11 @@ proc draw_slitank_bank {} {
         lassign [slitank_bank_side 1 $yb right [lindex $pd $k] $rb {} \
             [dict create name ${k}n plane $plane]] tin toutr
 
-        # control tracks and the vss track across the bank
+        # control tracks and the vss and vlow tracks across the bank
         lappend pins [slitank_bank_controls b$k n${k}b $yb $toutl $toutr $uleft $uvss $upd]
         slitank_bank_paint m2 [expr {-$uvss - 1.0}] [expr {$yb + 2.45}] \
             [expr {$uvssr + 1.0}] [expr {$yb + 2.85}]
+        slitank_bank_vlow $yb $uin $uvlow
 
         set yb [expr {$yb + $rows * $pitchy}]
     }
@@ -402,11 +488,11 @@ proc draw_slitank_bank {} {
             [expr {-$s * 24.0}] [expr {$ybar + 0.7}]
     }
 
-    # vbias divider
+    # vbias and vlow divider
     set udiv [expr {$upd + 0.2}]
     slitank_bank_device xrtop sky130_fd_pr__res_high_po_0p35 {l 2.17 viagl 100} \
         [expr {-$udiv}] [expr {$yf + 15.5}]
-    slitank_bank_device xrbot sky130_fd_pr__res_high_po_0p35 {l 5.76 viagl 100} \
+    slitank_bank_device xrbot sky130_fd_pr__res_high_po_0p35 {l 5.535 viagl 100} \
         [expr {-$udiv}] [expr {$yf + 5.0}]
     set ucb [expr {$udiv + 1.005 + 1.0 + 10.93}]
     slitank_bank_device xcbias sky130_fd_pr__cap_mim_m3_1 {w 20 l 20} \
@@ -415,7 +501,7 @@ proc draw_slitank_bank {} {
     set xring [expr {-$udiv - 0.74}]
 
     # divider taps
-    slitank_bank_paint m1 [expr {$xdiv - 0.125}] [expr {$yf + 9.9}] \
+    slitank_bank_paint m1 [expr {$xdiv - 0.125}] [expr {$yf + 9.5}] \
         [expr {$xdiv + 0.125}] [expr {$yf + 12.4}]
     slitank_bank_via via1 $xdiv [expr {$yf + 11.2}]
     slitank_bank_paint m2 [expr {-$uleft}] [expr {$yf + 10.7}] \
@@ -431,10 +517,18 @@ proc draw_slitank_bank {} {
     slitank_bank_paint m1 [expr {$xring - 0.085}] [expr {$yf + 1.0}] \
         [expr {$xring + 0.085}] [expr {$yf + 16.0}]
     slitank_bank_paint m2 [expr {-$uleft}] [expr {$yf + 0.6}] \
-        [expr {$xdiv + 0.13}] [expr {$yf + 1.6}]
+        [expr {$xring + 0.13}] [expr {$yf + 1.6}]
     slitank_bank_via via2 [expr {-$uvss}] [expr {$yf + 1.1}] 1.0 0.6
     slitank_bank_paint m2 $uvssr [expr {$yf + 0.6}] $uright [expr {$yf + 1.6}]
     slitank_bank_via via2 $uvssr [expr {$yf + 1.1}] 1.0 0.6
+
+    # vlow from the divider's foot across to the vlow bus and the right edge
+    set yvlow [expr {$yf + 2.55}]
+    slitank_bank_paint m2 [expr {$xdiv - 0.13}] [expr {$yf + 0.92}] \
+        [expr {$xdiv + 0.13}] [expr {$yvlow + 0.35}]
+    slitank_bank_paint m2 [expr {$xdiv - 0.13}] [expr {$yvlow - 0.35}] \
+        $uright [expr {$yvlow + 0.35}]
+    slitank_bank_via via2 $uvlow $yvlow 1.0 0.5
 
     # bias capacitor plates
     slitank_bank_paint m3 [expr {-$ucb - 10.6}] [expr {$yf + 2.0}] \
@@ -443,6 +537,20 @@ proc draw_slitank_bank {} {
         [expr {-$ucb - 10.535 + 0.5}] [expr {$yf + 12.5}]
     slitank_bank_paint via3 [expr {-$uvbias - 0.5}] [expr {$yf + 9.0}] \
         [expr {-$uvbias + 0.5}] [expr {$yf + 12.0}]
+
+    # vlow capacitor above bit 4 on the right, flipped so that its top
+    # plate reaches over the vss bus to the vlow bus
+    set ucl [expr {$uvssr - 16.0}]
+    set ycl [expr {$yf - 12.5}]
+    slitank_bank_device xclow sky130_fd_pr__cap_mim_m3_1 {w 20 l 20} $ucl $ycl h
+    slitank_bank_paint m3 [expr {$ucl + 10.5}] [expr {$ycl - 8.0}] \
+        [expr {$uvssr - 0.5}] [expr {$ycl + 8.0}]
+    slitank_bank_paint m4 [expr {$ucl + 10.035}] [expr {$ycl - 4.0}] \
+        [expr {$uvlow + 0.7}] [expr {$ycl + 4.0}]
+    slitank_bank_via via3 $uvlow $ycl 1.0 7.0
+
+    # start clamp and vlow resistor in the fixed pair's row on the right
+    slitank_bank_start [expr {$yf + 13.3}] $uvssr $uvlow $yvlow
 
     # range pair
     set yb [expr {$yf + 28.0}]
@@ -470,6 +578,7 @@ proc draw_slitank_bank {} {
     lassign [slitank_bank_side 1 $yb right 4 $rb {} \
         [dict create name rn plane $range]] tin toutr
     lappend pins [slitank_bank_controls range rangeb $yb $toutl $toutr $uleft $uvss $upd]
+    slitank_bank_vlow $yb $uin $uvlow
     slitank_bank_paint m2 [expr {-$uvss - 1.0}] [expr {$ytop + 2.45}] \
         [expr {$uvssr + 1.0}] [expr {$ytop + 2.85}]
     slitank_bank_via via2 [expr {-$uvss}] [expr {$ytop + 2.65}] 1.0 0.28 h
@@ -480,6 +589,7 @@ proc draw_slitank_bank {} {
     slitank_bank_paint m3 [expr {-$uvss - 1.0}] $bottom [expr {-$uvss + 1.0}] $top
     slitank_bank_paint m3 [expr {-$uvbias - 1.0}] $bottom [expr {-$uvbias + 1.0}] $top
     slitank_bank_paint m3 [expr {$uvssr - 1.0}] $bottom [expr {$uvssr + 1.0}] $top
+    slitank_bank_paint m3 [expr {$uvlow - 1.0}] $bottom [expr {$uvlow + 1.0}] $top
     slitank_bank_paint m4 -30.0 $bottom -4.0 $top
     slitank_bank_paint m4 4.0 $bottom 30.0 $top
 
@@ -489,7 +599,8 @@ proc draw_slitank_bank {} {
         vss [list [expr {$uright - 0.5}] [expr {$yf + 0.6}] $uright [expr {$yf + 1.6}]] \
         vbias [list [expr {-$uleft}] [expr {$yf + 10.7}] [expr {-$uleft + 0.5}] [expr {$yf + 11.7}]] \
         vdd [list [expr {-$uleft}] [expr {$yf + 19.5}] [expr {-$uleft + 0.5}] [expr {$yf + 20.5}]] \
-        vdd [list [expr {$uright - 0.5}] [expr {$yf + 19.5}] $uright [expr {$yf + 20.5}]]]
+        vdd [list [expr {$uright - 0.5}] [expr {$yf + 19.5}] $uright [expr {$yf + 20.5}]] \
+        vlow [list [expr {$uright - 0.5}] [expr {$yvlow - 0.35}] $uright [expr {$yvlow + 0.35}]]]
     foreach {name rect} $ports {
         slitank_bank_label $name m2 {*}$rect 1
         lappend pins [list $name m2 {*}$rect]

@@ -5,7 +5,9 @@ foreach block {slitank_bank slitank_varactor slitank_pair slitank_tail} {
 
 # core ports in schematic order, and the nets each side bus carries
 set core_ports {vdd vss tankp tankn vtune iref range b0 b1 b2 b3 b4 t0 t1 t2 t3 nbias}
-set bus_nets {vss vdd vbias}
+set bus_nets {vss vdd vbias vlow}
+set bus_slots {vss 0 vdd 1 vbias 2 vlow 2}
+set bus_sides {vbias -1 vlow 1}
 
 # rail strips either side of the centre line, um
 set rail_inner 4
@@ -91,15 +93,20 @@ set tail_top [expr {[dict get $offsets slitank_pair] + $ay0 + 1}]
 set tail_bottom [expr {[dict get $offsets slitank_tail] + $by1 - 1}]
 core_label tail metal3 [expr {max($ax0, $bx0)}] $tail_bottom [expr {min($ax1, $bx1)}] $tail_top
 
-# side buses, outermost first: vss, vdd, vbias
-set edge [expr {$half_width + 4 + [llength $bus_nets] * $bus_pitch}]
+proc core_bus_here {net sign} {
+    global bus_sides
+    return [expr {![dict exists $bus_sides $net] || [dict get $bus_sides $net] == $sign}]
+}
+
+# side buses, outermost first: vss, vdd, then vbias on the left and vlow on the right
+set edge [expr {$half_width + 4 + 3 * $bus_pitch}]
 set bus_x {}
-foreach net $bus_nets index {0 1 2} {
-    dict set bus_x $net [expr {$edge - $index * $bus_pitch}]
+foreach net $bus_nets {
+    dict set bus_x $net [expr {$edge - [dict get $bus_slots $net] * $bus_pitch}]
 }
 foreach sign {-1 1} {
     foreach net $bus_nets {
-        if {$net eq "vbias" && $sign > 0} continue
+        if {![core_bus_here $net $sign]} continue
         set outer [expr {$sign * [dict get $bus_x $net]}]
         set inner [expr {$outer - $sign * $bus_width}]
         core_paint metal3 [expr {min($outer, $inner)}] $core_bottom [expr {max($outer, $inner)}] $core_top
@@ -127,7 +134,7 @@ foreach block {slitank_bank slitank_varactor slitank_pair slitank_tail} {
         foreach sign $sides {
             set start [expr {$sign < 0 ? $bx0 : $bx1}]
             if {$net in $bus_nets} {
-                if {$net eq "vbias" && $sign > 0} continue
+                if {![core_bus_here $net $sign]} continue
                 set outer [expr {$sign * [dict get $bus_x $net]}]
                 set inner [expr {$outer - $sign * $bus_width}]
                 core_paint $layer [expr {min($start, $outer)}] $y0 [expr {max($start, $outer)}] $y1
@@ -152,6 +159,8 @@ foreach net {vss vdd} {
 }
 set outer [expr {-[dict get $bus_x vbias]}]
 core_label vbias metal3 $outer [expr {$core_top - 3}] [expr {$outer + $bus_width}] $core_top
+set outer [dict get $bus_x vlow]
+core_label vlow metal3 [expr {$outer - $bus_width}] [expr {$core_top - 3}] $outer $core_top
 
 select top cell
 puts "slitank_core: [format %.2f [expr {2 * $edge}]] x [format %.2f [expr {$core_top - $core_bottom}]] um"

@@ -289,20 +289,23 @@ proc draw_slitank_tail {} {
             slitank_tail_gate $x [expr {$oy + $w}] $l
         }
 
-        # wells and taps, tied through li to the inverter sources
+        # wells and taps, the nwell tap to vdd and the pwell tap to vss
         slitank_tail_paint nwell [{*}$u 0.2] [expr {$oy - 1.1}] [{*}$u 3.3] [expr {$oy + 4.2}]
         slitank_tail_paint nsd [{*}$u 0.45] [expr {$oy - 0.9}] [{*}$u 3.1] [expr {$oy - 0.4}]
         slitank_tail_paint nsc [{*}$u 0.6] [expr {$oy - 0.735}] [{*}$u 2.95] [expr {$oy - 0.565}]
         slitank_tail_paint li [{*}$u 0.45] [expr {$oy - 0.8}] [{*}$u 3.1] [expr {$oy - 0.5}]
-        slitank_tail_paint psd [{*}$u 4.2] [expr {$oy - 0.9}] [{*}$u 7.5] [expr {$oy - 0.4}]
-        slitank_tail_paint psc [{*}$u 4.35] [expr {$oy - 0.735}] [{*}$u 7.35] [expr {$oy - 0.565}]
-        slitank_tail_paint li [{*}$u 4.2] [expr {$oy - 0.8}] [{*}$u 7.5] [expr {$oy - 0.5}]
-        foreach at {0.78 5.58 7.22} {
-            slitank_tail_paint li [{*}$u [expr {$at - 0.085}]] [expr {$oy - 0.6}] [{*}$u [expr {$at + 0.085}]] $oy
+        slitank_tail_paint psd [{*}$u 4.2] [expr {$oy - 0.9}] [{*}$u 8.0] [expr {$oy - 0.4}]
+        slitank_tail_paint psc [{*}$u 4.35] [expr {$oy - 0.735}] [{*}$u 7.85] [expr {$oy - 0.565}]
+        slitank_tail_paint li [{*}$u 4.2] [expr {$oy - 0.8}] [{*}$u 8.0] [expr {$oy - 0.5}]
+        foreach {at v} {1.75 -5.0 7.75 -2.6} {
+            set x [{*}$u $at]
+            slitank_tail_paint mcon [expr {$x - 0.085}] [expr {$oy - 0.735}] [expr {$x + 0.085}] [expr {$oy - 0.565}]
+            slitank_tail_paint m1 [expr {$x - 0.13}] [expr {$oy + $v - 0.16}] [expr {$x + 0.13}] [expr {$oy - 0.5}]
+            slitank_tail_paint via1 [expr {$x - 0.13}] [expr {$oy + $v - 0.13}] [expr {$x + 0.13}] [expr {$oy + $v + 0.13}]
         }
 
         # tracks below the devices: source and drain stubs
-        set below [list iref -1.6 {2.28 4.38}  g$k -2.1 {2.92 4.82 6.78}  vss -2.6 {5.58 7.22}  $tb -3.1 {1.22 6.02}  vdd -6.8 {0.78}]
+        set below [list iref -1.6 {2.28 4.38}  g$k -2.1 {2.92 4.82 6.78}  vlow -3.8 {5.58 7.22}  $tb -3.1 {1.22 6.02}  vbias -6.8 {0.78}]
         # tracks above: gate stubs
         set above [list $tk 5.6 {1.0 1 4.6 4 5.8 0.5}  $tb 6.1 {2.6 4 7.0 4}]
         foreach {net v stubs} $below {
@@ -320,16 +323,20 @@ proc draw_slitank_tail {} {
             }
         }
 
-        # track spans; iref and the gate reach their lines, vss the tap ladder
+        # track spans; iref and the gate reach their lines, vss the tap ladder,
+        # vlow the right edge or, on the left, the line down to the crossing
         set xline [expr {-$side * [lindex $lines $k]}]
         set xref [expr {-$side * [lindex $lines 4]}]
         set xtap [expr {-$side * 15.0}]
+        set vlow_end [expr {$side > 0 ? [{*}$u 0.15] : $edge}]
         foreach {net v x0 x1} [list \
                 iref -1.6 [{*}$u 2.1] [expr {$xref + 0.2 * $side}] \
                 g$k -2.1 [{*}$u 2.75] [expr {$xline + 0.2 * $side}] \
                 vss -2.6 $edge $xtap \
                 $tb -3.1 [{*}$u 1.05] [{*}$u 8.35] \
-                vdd -6.8 $edge [{*}$u 0.95] \
+                vlow -3.8 $vlow_end [{*}$u 7.4] \
+                vdd -5.0 $edge [{*}$u 1.88] \
+                vbias -6.8 $edge [{*}$u 0.95] \
                 $tk 5.6 $edge [{*}$u 5.95] \
                 $tb 6.1 [{*}$u 2.45] [{*}$u 8.35]] {
             slitank_tail_paint m2 $x0 [expr {$oy + $v - 0.16}] $x1 [expr {$oy + $v + 0.16}]
@@ -345,11 +352,17 @@ proc draw_slitank_tail {} {
             slitank_tail_paint via2 [expr {$x - 0.14}] [expr {$oy + $v - 0.14}] [expr {$x + 0.14}] [expr {$oy + $v + 0.14}]
         }
 
-        # supply line down to the bus along the bottom
+        # vbias line down to the bus along the bottom, vlow line down to the crossing
         set x [{*}$u -0.4]
         slitank_tail_paint via2 [expr {$x - 0.14}] [expr {$oy - 6.94}] [expr {$x + 0.14}] [expr {$oy - 6.66}]
         if {$k % 2 == 1} {
             slitank_tail_paint m3 [expr {$x - 0.2}] [expr {$ymin + 0.4}] [expr {$x + 0.2}] [expr {$oy - 6.6}]
+        }
+        set x [{*}$u 0.35]
+        slitank_tail_paint via2 [expr {$x - 0.14}] [expr {$oy - 3.94}] [expr {$x + 0.14}] [expr {$oy - 3.66}]
+        if {$k % 2 == 1} {
+            slitank_tail_paint m3 [expr {$x - 0.2}] [expr {$ymin + 1.7}] [expr {$x + 0.2}] [expr {$oy - 3.6}]
+            slitank_tail_paint via3 [expr {$x - 0.16}] [expr {$ymin + 1.85}] [expr {$x + 0.16}] [expr {$ymin + 2.25}]
         }
 
         box values [format %.3fum [expr {[{*}$u 7.0] - 0.1}]] [format %.3fum [expr {$oy + 6.0}]] \
@@ -359,9 +372,16 @@ proc draw_slitank_tail {} {
         # pins at the outer edge
         lappend pins [slitank_tail_port $tk m2 $edge [expr {$oy + 5.1}] [{*}$u -0.4] [expr {$oy + 6.1}]]
         lappend pins [slitank_tail_port vss m2 $edge [expr {$oy - 3.1}] [{*}$u -0.4] [expr {$oy - 2.1}]]
-        lappend pins [slitank_tail_port vdd m2 $edge [expr {$oy - 7.3}] [{*}$u -0.4] [expr {$oy - 6.3}]]
+        if {$side < 0} {
+            lappend pins [slitank_tail_port vlow m2 $edge [expr {$oy - 4.2}] [{*}$u -0.4] [expr {$oy - 3.4}]]
+        }
+        lappend pins [slitank_tail_port vdd m2 $edge [expr {$oy - 5.5}] [{*}$u -0.4] [expr {$oy - 4.5}]]
+        lappend pins [slitank_tail_port vbias m2 $edge [expr {$oy - 7.3}] [{*}$u -0.4] [expr {$oy - 6.3}]]
     }
     slitank_tail_paint m3 [expr {$xmin + 0.6}] $ymin [expr {$xmax - 0.6}] [expr {$ymin + 0.8}]
+
+    # vlow crossing between the left and the right switches
+    slitank_tail_paint m4 -27.55 [expr {$ymin + 1.65}] 27.55 [expr {$ymin + 2.45}]
 
     # bias resistor above the right-hand switches
     set res [slitank_tail_device slitank_tail_bias res_high_po_0p35 l 1.3]

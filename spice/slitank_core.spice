@@ -2,7 +2,7 @@
 
 .subckt slitank_core vdd vss tankp tankn vtune iref range b0 b1 b2 b3 b4 t0 t1 t2 t3 nbias
 xpair tankp tankn tail vss slitank_pair
-xbank tankp tankn range b0 b1 b2 b3 b4 vbias vdd vss slitank_bank
+xbank tankp tankn range b0 b1 b2 b3 b4 vbias vlow vdd vss slitank_bank
 xvaractor tankp tankn vtune vbias vss slitank_varactor
-xtail tail nbias iref t0 t1 t2 t3 vdd vss slitank_tail
+xtail tail nbias iref t0 t1 t2 t3 vbias vlow vdd vss slitank_tail
 .ends slitank_core

@@ -84,6 +84,27 @@ def test_window_without_the_node_or_the_time_fails(tmp_path):
         stress.read_window(short, SchematicBench(), ["tankp"])
 
 
+def test_bank_nets_take_the_bank_path_and_core_nets_stay():
+    assert stress.bank_inner("n4p") == "xdut.xcore.xbank.n4p"
+    assert stress.bank_inner("start") == "xdut.xcore.xbank.start"
+    assert stress.bank_inner(stress.VLOW) == "xdut.xcore.vlow"
+    assert stress.bank_inner("b3") == "b3"
+
+
+def test_every_control_device_is_in_the_controls_group():
+    names = {device[0] for device in stress.GROUPS["controls"]}
+    assert {"xinvrp", "xinvrn", "xclamp"} <= names
+    assert {f"xinv{bit}{side}" for bit in range(5) for side in "pn"} <= names
+    assert {f"xib{bit}{side}" for bit in range(4) for side in "pn"} <= names
+
+
+def test_pull_downs_sit_on_vlow():
+    devices = (stress.GROUPS["range_switch"] + stress.GROUPS["bank_switches"]
+               + stress.GROUPS["tail"])
+    sources = {name: source for name, _, _, source, _ in devices}
+    assert sources["xpdrp"] == sources["xpd4n"] == sources["xpg3"] == stress.VLOW
+
+
 # kvco
 
 class SineBench:
