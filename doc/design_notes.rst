@@ -178,7 +178,7 @@ The first run (schematic) read 2.006 V on the pmos of an off tail transmission g
 
 The second mend puts those sources on a low rail of their own. A 250 ohm high-po piece at the foot of the vbias divider makes vlow, about 2.5 % of vdd (46 to 57 mV in the stress runs, extracted core), with a 20 um MIM to vss. The bank and range pull-downs, the bank's control inverters' nmos and the tail's gate pull-downs and inverter nmos have their sources on vlow, so every on switch channel and every low gate line stays above ground. A tail code pin driven low dips about 1 mV below ground, and with the tail inverters' pmos sources still on vdd the row read 1.982 V (stress, ff_cold, schematic), so those sources moved to vbias. At power-up the switch nodes unload the charge of their MIMs into vlow, and without help the range node read 0.553 V 5 ns after the ramp (startup, ss_hot, schematic) against the 0.1 V of the range_node row. A start clamp, a 100 um nfet from vlow to vss, now takes that charge. Its gate is pulsed by a 14 um MIM from vdd and discharged by a 22 um high-po resistor to vss, with a time constant of about 16 ns, so the clamp lets go about 15 ns after the ramp and vlow is back at 42 mV by 20 ns (a copy of the startup deck at ss_hot with start and vlow saved, extracted core).
 
-The extracted core then reads 1.941 V, with the bank switches highest (table above). The rows that vlow could move stay met on the extracted core, as the table shows (``signoff sim signoff/slitank.toml BENCH --corner CORNER`` and ``signoff run signoff/slitank_core.toml``, and for the figures before vlow ``make test`` in a fresh clone, 2026-12-25). range_node loses most, and keeps 20 % of margin at ss_hot.
+The extracted core then reads 1.941 V, with the bank switches highest (table above). The rows that vlow could move stay met on the extracted core, as the table shows (``signoff sim signoff/slitank.toml BENCH --corner CORNER`` and ``signoff run signoff/slitank_core.toml``, and for the figures before vlow ``make test`` in a fresh clone, 2026-12-25). range_node loses most, and keeps 20 % of margin at ss_hot. The crossings then found it missed at ss with low R and C (0.121 V, ``make crossings``), where the start clamp lets go sooner. The range pull-downs went from 4 to 6 um in the schematic and the layout script alike, which brought the node to 0.079 V there and 0.043 V at ss_hot (``signoff sim crossings/slitank.toml startup --corner ss_low_rc,ss_hot,ff_hot_low``, extracted core). Each adds about 3 fF of junction to its off node in range B.
 
 .. list-table::
    :header-rows: 1

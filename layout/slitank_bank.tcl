@@ -575,9 +575,9 @@ proc draw_slitank_bank {} {
     # range periphery
     set inverter [dict create wn 1 wp 12 nfp 3]
     set rb [dict create l 3.97]
-    lassign [slitank_bank_side -1 $yb left 4 $rb $inverter \
+    lassign [slitank_bank_side -1 $yb left 6 $rb $inverter \
         [dict create name rp plane $range]] tin toutl
-    lassign [slitank_bank_side 1 $yb right 4 $rb {} \
+    lassign [slitank_bank_side 1 $yb right 6 $rb {} \
         [dict create name rn plane $range]] tin toutr
     lappend pins [slitank_bank_controls range rangeb $yb $toutl $toutr $uleft $uvss $upd]
     slitank_bank_vlow $yb $uin $uvlow

@@ -38,11 +38,12 @@ xcrn tankn rangen sky130_fd_pr__cap_mim_m3_1 w=27 l=29.5
 * 600 um: ron about 1 ohm, q above 50 with the mims at 2.15 GHz
 xsr rangep range rangen vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=240
 + ad=150 as=151 pd=720 ps=723
-* 4 um pull-downs hold the nodes at 0.080 V or less 5 ns after the ramp (ss_hot, extracted)
-xpdrp rangep range vlow vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdrn rangen range vlow vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 6 um, not 4: at ss with low r and c the 4 um pull-downs left the node at
+* 0.121 V 5 ns after the ramp (extracted)
+xpdrp rangep range vlow vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpdrn rangen range vlow vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 * off-state bias at vbias, lvt pullup so the bias holds at 1.62 V and -40 C
 * 5 kohm and 12 um: 2 pF of node recovers past the junction clamp within 200 ns
 * of a code change; the loss counts in range B only, where the tank has most margin
