@@ -135,42 +135,42 @@ The stress bench runs range A and B at bank codes 0 (vtune 1.6 V) and 31 (vtune 
      - Full scale, oxide (V)
      - Full scale, junction (V)
    * - pair
-     - 1.073
-     - 2.466
-     - 2.357
-     - 3.127
+     - 1.083
+     - 2.491
+     - 2.345
+     - 3.122
    * - range switch
-     - 1.935
-     - 1.696
-     - 2.172
-     - 2.163
+     - 1.936
+     - 1.701
+     - 2.187
+     - 2.179
    * - bank switches
      - 1.941
-     - 1.731
-     - 2.255
-     - 2.248
+     - 1.752
+     - 2.250
+     - 2.244
    * - varactor
-     - 1.440
+     - 1.438
      - 1.600
-     - 1.680
+     - 1.678
      - 1.601
    * - tail
-     - 1.441
-     - 1.950
+     - 1.440
+     - 1.951
      - 1.307
      - 1.307
    * - controls
-     - 1.935
+     - 1.937
      - 1.934
-     - 1.960
+     - 1.955
      - 1.947
    * - buffer input
-     - 1.228
+     - 1.237
      - 1.995
-     - 1.697
+     - 1.693
      - 2.019
 
-Full scale is the start-up condition of the rows, and the PLL leaves it once the band is calibrated. The drain-body junctions of the pair see the supply plus the swing (up to 2.47 V at the calibrated code), as in any centre-tapped NMOS tank. The bench prints them as GROUP_vjunction_v, and no row holds them.
+Full scale is the start-up condition of the rows, and the PLL leaves it once the band is calibrated. The drain-body junctions of the pair see the supply plus the swing (up to 2.49 V at the calibrated code), as in any centre-tapped NMOS tank. The bench prints them as GROUP_vjunction_v, and no row holds them.
 
 At the calibrated code the swing-driven stresses of the plan are far inside 1.98 V. The row was set instead by gates held at the 1.98 V code or supply level over a node that rides a few mV below ground. Two mends were made.
 
@@ -178,7 +178,7 @@ The first run (schematic) read 2.006 V on the pmos of an off tail transmission g
 
 The second mend puts those sources on a low rail of their own. A 250 ohm high-po piece at the foot of the vbias divider makes vlow, about 2.5 % of vdd (46 to 57 mV in the stress runs, extracted core), with a 20 um MIM to vss. The bank and range pull-downs, the bank's control inverters' nmos and the tail's gate pull-downs and inverter nmos have their sources on vlow, so every on switch channel and every low gate line stays above ground. A tail code pin driven low dips about 1 mV below ground, and with the tail inverters' pmos sources still on vdd the row read 1.982 V (stress, ff_cold, schematic), so those sources moved to vbias. At power-up the switch nodes unload the charge of their MIMs into vlow, and without help the range node read 0.553 V 5 ns after the ramp (startup, ss_hot, schematic) against the 0.1 V of the range_node row. A start clamp, a 100 um nfet from vlow to vss, now takes that charge. Its gate is pulsed by a 14 um MIM from vdd and discharged by a 22 um high-po resistor to vss, with a time constant of about 16 ns, so the clamp lets go about 15 ns after the ramp and vlow is back at 42 mV by 20 ns (a copy of the startup deck at ss_hot with start and vlow saved, extracted core).
 
-The extracted core then reads 1.941 V, with the bank switches highest (table above). The rows that vlow could move stay met on the extracted core, as the table shows (``signoff sim signoff/slitank.toml BENCH --corner CORNER`` and ``signoff run signoff/slitank_core.toml``, and for the figures before vlow ``make test`` in a fresh clone, 2026-12-25). range_node loses most, and keeps 20 % of margin at ss_hot. The crossings then found it missed at ss with low R and C (0.121 V, ``make crossings``), where the start clamp lets go sooner. The range pull-downs went from 4 to 6 um in the schematic and the layout script alike, which brought the node to 0.079 V there and 0.043 V at ss_hot (``signoff sim crossings/slitank.toml startup --corner ss_low_rc,ss_hot,ff_hot_low``, extracted core). Each adds about 3 fF of junction to its off node in range B.
+The extracted core then reads 1.941 V, with the bank switches highest (table above, run again after the range pull-downs were widened, below). The calibrated codes at ff_cold are 7 and 9 for range A codes 0 and 31, and 4 and 7 for range B. The rows that vlow could move stay met on the extracted core, as the table shows (``signoff sim signoff/slitank.toml BENCH --corner CORNER`` and ``signoff run signoff/slitank_core.toml``, and for the figures before vlow ``make test`` in a fresh clone, 2026-12-25). range_node loses most, and keeps 20 % of margin at ss_hot. The crossings then found it missed at ss with low R and C (0.121 V, ``make crossings``), where the start clamp lets go sooner. The range pull-downs went from 4 to 6 um in the schematic and the layout script alike, which brought the node to 0.079 V there and 0.043 V at ss_hot (``signoff sim crossings/slitank.toml startup --corner ss_low_rc,ss_hot,ff_hot_low``, extracted core). Each adds about 3 fF of junction to its off node in range B.
 
 .. list-table::
    :header-rows: 1
@@ -286,12 +286,12 @@ The first run of the model rows at every corner (``signoff sim signoff/slitank.t
 Supply pushing
 --------------
 
-At tt, bank code 16, vtune 0.9 V and full-scale tail, the frequency moves from 2.5166 to 2.5081 GHz in range A and from 2.9289 to 2.9181 GHz in range B when the supply goes from 1.7 to 1.9 V, that is -42.5 and -54 MHz/V, close to the Kvco itself (``signoff sim signoff/slitank.toml whole --corner tt --at vdd=1.7,1.9``, extracted core with vlow). Before vlow the same run read -42 and -53 MHz/V. A probe of the schematic outside the benches, with vbias held at a fixed 1.26 V, read -17 and -22 MHz/V, so most of the pushing comes from vbias, which follows the supply through its divider and sets the varactor gates' bias and the off switch nodes. That probe was not repeated on the extracted core. A vbias that does not follow the supply was considered for the stress row and not taken, because the calibrated code already kept the off switch nodes at 1.73 V and the excess came from the on switches, which vbias does not reach and vlow now mends. vlow follows the supply through the same divider. The loop filter of the PLL must reject supply noise with this pushing in mind.
+At tt, bank code 16, vtune 0.9 V and full-scale tail, the frequency moves from 2.4756 to 2.4673 GHz in range A and from 2.9229 to 2.9122 GHz in range B when the supply goes from 1.7 to 1.9 V, that is -41.3 and -53.4 MHz/V, close to the Kvco itself (``make drift``, record in ``doc/records/drift_tt.txt``, extracted core with vlow and the range MIMs at 29.5 um). From -40 to 85 C at 1.8 V it moves by -69 kHz/K in range A and -94 kHz/K in range B in the same run. Before vlow the supply run read -42 and -53 MHz/V. A probe of the schematic outside the benches, with vbias held at a fixed 1.26 V, read -17 and -22 MHz/V, so most of the pushing comes from vbias, which follows the supply through its divider and sets the varactor gates' bias and the off switch nodes. That probe was not repeated on the extracted core. A vbias that does not follow the supply was considered for the stress row and not taken, because the calibrated code already kept the off switch nodes at 1.73 V and the excess came from the on switches, which vbias does not reach and vlow now mends. vlow follows the supply through the same divider. The loop filter of the PLL must reject supply noise with this pushing in mind.
 
 Crossings
 ---------
 
-``make crossings`` runs margin, swing, kvco, startup, buffer and whole at the crossings that the specification's ranges allow, from ``crossings/slitank.toml``, which adds three corners to the project's configuration: ff_hot_low (ff, 1.62 V, 85 C, low R and C), ss_low_rc (ss, 1.62 V, 85 C, low R and C) and ff_high_rc (ff, 1.98 V, -40 C, high R and C), beside ss_cold. Every row runs at every one of them. The run on the drawn core (finger-merged extraction, 2026-12-25, record in ``doc/records/crossings.md``) gave these worst values.
+``make crossings`` runs margin, swing, kvco, startup, buffer and whole at the crossings that the specification's ranges allow, from ``crossings/slitank.toml``, which adds three corners to the project's configuration: ff_hot_low (ff, 1.62 V, 85 C, low R and C), ss_low_rc (ss, 1.62 V, 85 C, low R and C) and ff_high_rc (ff, 1.98 V, -40 C, high R and C), beside ss_cold. Every row runs at every one of them. The run on the drawn core with vlow and 6 um range pull-downs (finger-merged extraction, 2026-12-25, record in ``doc/records/crossings.md``) gave these worst values. The run before the pull-downs were widened missed range_node at ss_low_rc (0.121 V, see Device stress at ff_cold) and met the rest.
 
 .. list-table::
    :header-rows: 1
@@ -302,19 +302,19 @@ Crossings
      - Where
    * - kvco
      - 30 to 120 MHz/V
-     - 37.2 to 79.1 MHz/V
-     - ss_cold, ff_hot_low
+     - 35.9 to 78.5 MHz/V
+     - ss_cold
    * - startup
      - at most 20 ns
-     - 15.3 ns
+     - 15.9 ns
      - ss_cold
    * - gm_margin, 30 seeds
      - at least 2
-     - 3.86
+     - 3.73
      - ss_cold
    * - swing
      - at least 0.4 V
-     - 0.579 V
+     - 0.558 V
      - ss_cold
    * - buffer_out
      - at least 300 mV
@@ -322,15 +322,15 @@ Crossings
      - ff_hot_low
    * - oscillates
      - at least 300 mV
-     - 515 mV
+     - 514 mV
      - ss_low_rc
    * - range_node
      - at most 0.1 V
-     - 0.016 V
+     - 0.079 V
      - ss_low_rc
    * - power
      - at most 19 mW at typical
-     - 19.79 mW
+     - 19.84 mW
      - ff_high_rc
 
 Power is the one miss. The specification sets it at typical, and at 1.98 V it follows the supply, because the tail is a mirror of the fixed 100 uA reference. It stands in ``signoff/pending`` as crossing_power. The same run on the schematic before the core was drawn (and before the fixed pair's retrim) read 19.83 mW there and met every other row. signoff's table marks each row "on the schematic" in both runs, for the reason given under Extraction and bench CPU time.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by hand calculation only. A second reading of the plan raised two more cases (SR1, SR2). The layout and model plan was reviewed once the whole circuit ran on the schematic (DR10 to DR13), and the stress bench raised one more case (SR3). Each case below was worked through the plan, and each holds a fix and the bench or part that covers it. Where that part is not built yet, the case stands on the pending list (``signoff/pending``).
+The plan was reviewed against the specification before design work began, by hand calculation only. A second reading of the plan raised two more cases (SR1, SR2). The layout and model plan was reviewed once the whole circuit ran on the schematic (DR10 to DR13), the stress bench raised one more case (SR3), and the crossings one more (SR4). Each case below was worked through the plan, and each holds a fix and the bench or part that covers it. Where that part is not built yet, the case stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed against the specification before design work began, by han
    * - DR1
      - Start-up at ss_hot, range A, code 31, full-scale tail. The supply ramp couples on-state switch nodes up through their MIMs, and the 20 kohm off-state bias alone takes 20 to 60 ns to pull them down, so the tank starts in the wrong band and t90 exceeds 20 ns.
      - high
-     - An nfet_01v8 pull-down on every switch node, gated by its control bit (4 um on the range pair, 1 um on bits 3 and 4, minimum below). res_high_po sets the off-state bias only. t90 is the last entry of the envelope into +/-10 % of its final mean, with the kick after the tail current is up.
+     - An nfet_01v8 pull-down on every switch node, gated by its control bit (6 um on the range pair, 1 um on bits 3 and 4, minimum below). res_high_po sets the off-state bias only. t90 is the last entry of the envelope into +/-10 % of its final mean, with the kick after the tail current is up.
      - startup bench at every corner (row startup), which also prints the range-pair switch-node voltage 5 ns after the ramp (project row range_node, at most 0.1 V); whole bench (rows oscillates, oscillates_typ).
    * - DR2
      - gm_margin at ss_hot, range A code 31: a 64 um pair gives a ratio of about 2.0 before mismatch.
@@ -41,12 +41,12 @@ The plan was reviewed against the specification before design work began, by han
      - Cap corners move a bank unit +16/-15 % and ss raises junction capacitance 15 %, so range B's top at ss_hot lands near 3.187 GHz.
      - medium
      - Typical spans widened to 2.28 to 2.74 GHz (A) and 2.63 to 3.43 GHz (B), bank span 0.64 pF.
-     - tuning bench at every corner (model, not built yet, pending); kvco and whole on transistors at every corner; after the first extraction, a hand .ac of the range ends on the extracted core and the fixed pair's retrim (design notes).
+     - tuning bench at every corner (rows range_a_low to range_b_high and code_overlap, at full scale and at each band's calibrated code); kvco and whole on transistors at every corner; after the first extraction, a hand .ac of the range ends on the extracted core and the fixed pair's retrim (design notes).
    * - DR7
      - The model's frequency leaves out the coil's series resistance and the swing dependence of the pair and varactor capacitance, about 1 % together.
      - medium
      - f = sqrt(1/(L C) - (Rs/L)^2)/(2 pi), with the core's capacitance tabulated against amplitude from a driven-sine run.
-     - agreement bench (not built yet, pending).
+     - agreement bench at every corner (row model_agreement), which compares the model with transients of the extracted core at codes 0, 16 and 31 of each range, at full scale and at the calibrated code.
    * - DR8
      - About 80 minutes of CPU for the plan's transients, 40 minutes on 2 cores.
      - medium
@@ -76,12 +76,12 @@ The plan was reviewed against the specification before design work began, by han
      - One calibrated tail code per range cannot hold the swing between 0.45 and 0.6 V across a range, because the tank's parallel resistance rises as f^2, and range B code 0 at ff_cold would then swing about 0.77 V and stress the off switch nodes.
      - high
      - The calibrated code is set per band: for each range, bank code and corner, the lowest tail code whose settled single-ended swing at vtune 0.9 V is at least 0.45 V.
-     - stress bench at each band's own calibrated code; kvco at the calibrated code of bank code 16.
+     - stress bench at each band's own calibrated code; kvco at the calibrated code of bank code 16; tuning and agreement at every band's calibrated code.
    * - DR12
      - The kvco bench rounded towards 0.525 V of swing while the model plan took the lowest code reaching 0.45 V, so the gain at the datasheet's code was never simulated.
      - medium
      - One definition in one tested script, ``tools/calibrate.py``, which every bench that needs the code runs for itself.
-     - ``tests/test_calibrate.py``; kvco and stress print the code they used.
+     - ``tests/test_calibrate.py``; kvco, stress, tuning and agreement print the codes they used.
    * - DR13
      - Extraction is capacitance only, so no figure carried the tank rails' resistance, and a rail drawn too narrow would go unseen.
      - medium
@@ -92,3 +92,8 @@ The plan was reviewed against the specification before design work began, by han
      - low
      - 4 um pull-downs hold the gates within 18 mV of ground, which left the row at 1.996 V (extracted core), because every gate driven at the code's 1.98 V level saw its own channel ripple of 10 to 17 mV below ground. The pull-downs and the control inverters' nmos now have their sources on vlow, about 2.5 % of vdd, with a start clamp that takes the switch nodes' charge at power-up, and the row reads 1.941 V (stress bench, extracted core, design notes).
      - stress bench at ff_cold (project row stress).
+   * - SR4
+     - ss with low R and C (1.62 V, 85 C): the start clamp on vlow lets go sooner, and the range-pair node read 0.121 V 5 ns after the ramp against the 0.1 V of the range_node row (``make crossings``, extracted core).
+     - medium
+     - Range pull-downs widened from 4 to 6 um, which brought the node to 0.079 V at that crossing and 0.043 V at ss_hot (startup bench, extracted core).
+     - startup bench at every corner (project row range_node); ``make crossings``.

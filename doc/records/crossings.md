@@ -3,12 +3,12 @@
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| average varactor gain over 0.2 to 1.6 V at each range's mid bank code | at least 30, at most 120 | 37.18 | MHz/V | ss_cold | 37.18 | 79.07 | met on the schematic |
-| time from the supply ramp to 90% of final tank amplitude, full-scale tail code | at most 20 | 15.318 | ns | ss_cold | 10.271 | 15.318 | met on the schematic |
-| small-signal pair conductance over tank loss, full-scale tail code | at least 2 | 3.8566 |  | ss_cold sample 30 | 3.8566 | 10.669 | met on the schematic |
-| single-ended tank swing, full-scale tail code, range A | at least 0.4 | 0.57876 | V | ss_cold | 0.57876 | 0.87238 | met on the schematic |
+| average varactor gain over 0.2 to 1.6 V at each range's mid bank code | at least 30, at most 120 | 35.92 | MHz/V | ss_cold | 35.92 | 78.51 | met on the schematic |
+| time from the supply ramp to 90% of final tank amplitude, full-scale tail code | at most 20 | 15.942 | ns | ss_cold | 10.293 | 15.942 | met on the schematic |
+| small-signal pair conductance over tank loss, full-scale tail code | at least 2 | 3.7279 |  | ss_cold sample 1 | 3.7279 | 10.465 | met on the schematic |
+| single-ended tank swing, full-scale tail code, range A | at least 0.4 | 0.55795 | V | ss_cold | 0.55795 | 0.83779 | met on the schematic |
 | buffer output, peak differential, into the divider latch input at 3.19 GHz | at least 300 | 496.28 | mV | ff_hot_low | 496.28 | 640.71 | met on the schematic |
-| supply power, full-scale tail code | at most 19 | 19.79 | mW | ff_high_rc | 15.561 | 19.79 | missed on the schematic |
-| whole circuit from its supply ramp, both ranges at mid code: buffer output at the latch, peak differential | at least 300 | 514.55 | mV | ss_low_rc | 514.55 | 680.5 | met on the schematic |
-| whole circuit from its supply ramp, both ranges at mid code: buffer output at the latch, peak differential | at least 300 | 514.55 | mV | ss_low_rc | 514.55 | 680.5 | met on the schematic |
-| range-pair switch node 5 ns after the supply ramp, range A code 31 | at most 0.1 | 0.016336 | V | ss_low_rc | 0.0025674 | 0.016336 | met on the schematic |
+| supply power, full-scale tail code | at most 19 | 19.84 | mW | ff_high_rc | 15.541 | 19.84 | missed on the schematic |
+| whole circuit from its supply ramp, both ranges at mid code: buffer output at the latch, peak differential | at least 300 | 513.71 | mV | ss_low_rc | 513.71 | 680.3 | met on the schematic |
+| whole circuit from its supply ramp, both ranges at mid code: buffer output at the latch, peak differential | at least 300 | 513.71 | mV | ss_low_rc | 513.71 | 680.3 | met on the schematic |
+| range-pair switch node 5 ns after the supply ramp, range A code 31 | at most 0.1 | 0.07895 | V | ss_low_rc | 0.0044326 | 0.07895 | met on the schematic |
