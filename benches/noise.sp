@@ -96,5 +96,10 @@ print poly_seen_pct
 print poly_noise_pct
 print pn_no_poly_dbc
 print pn_1mhz_dbc
+
+* what the offset curve needs beside f0, loss and q
+let tank_swing_v = $swing
+print tank_swing_v
+print in2
 .endc
 .end

@@ -68,11 +68,12 @@ Codes are static CMOS levels. The coil's centre tap goes to vdd.
 | `spice/` | one cell a file: slitank_pair, slitank_bank, slitank_varactor, slitank_tail, slitank_buffer, slitank_latch_load (the divider's input, a bench load), the levels slitank_core and slitank, and the coil model |
 | `layout/` | the core's Magic script, `slitank_core.tcl`, and one script a block that it sources |
 | `benches/` | ngspice testbenches, `circuit.spice` with the cells they include, `fixture.spice` with the sources, coil, rail resistance and divider load they share, and the command benches `kvco.py` and `stress.py` |
-| `tools/` | `measure.py` (frequency, gain, drift, amplitude and t90 from `wrdata` output), `calibrate.py` (the calibrated tail code of a band), `merge_fingers.py` (the finger-merged extraction), `yield_record.py` and `layout_picture.py` |
+| `tools/` | `measure.py` (frequency, gain, drift, amplitude and t90 from `wrdata` output), `calibrate.py` (the calibrated tail code of a band), `merge_fingers.py` (the finger-merged extraction), `yield_record.py`, `layout_picture.py`, `tuning_map.py` (the model's tuning map) and `datasheet_plots.py` (the other datasheet plots) |
 | `tests/` | tests of the scripts, the planted faults in `tests/faults/`, and test inputs in `tests/cases/` |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the specification's crossings, run by `make crossings` and never by CI |
-| `doc/` | the design review table, the design notes, the layout picture and, under `records/`, the records that `make yield`, `make stress` and `make crossings` generate |
+| `plots/` | the configuration of the datasheet's own runs and its swing-per-tail-code bench, run by `make plots` and never by CI |
+| `doc/` | the design review table, the design notes, the layout picture, the datasheet's plots under `plots/` and, under `records/`, the records that `make yield`, `make stress`, `make crossings`, `make map` and `make plots` generate |
 
 ## Use
 
@@ -81,7 +82,7 @@ Two commands do everything on a fresh machine.
 - `make` runs the whole oscillator at typical from its supply ramp and prints its frequencies, buffer swing and power.
 - `make test` runs the tests of the scripts, draws the core and extracts it (`make extracted`, under `build/layout`), then runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs what this needs and calls it.
 
-Targets outside CI write generated records, failures included: `make yield` (margin at ss_hot over 200 seeds), `make stress` (device voltages at ff_cold at the calibrated and the full-scale tail code) and `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives). `make picture` redraws the layout picture.
+Targets outside CI write generated records, failures included: `make yield` (margin at ss_hot over 200 seeds), `make stress` (device voltages at ff_cold at the calibrated and the full-scale tail code) and `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives). `make picture` redraws the layout picture. `make map` draws the model's 64-code tuning map at the four corners, and `make plots` draws the other datasheet plots (Kvco, start-up, swing per tail code and phase noise at tt) from their runs, each into `doc/plots/` with its record, using matplotlib from a venv under `build/`.
 
 The project needs `signoff`, the sign-off tool that judges what the project has built, ngspice 45, Magic and KLayout's Python module, with the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is the state of the main configuration until the model, the tuning bench and the stress row are done. pytest comes from PyPI.
 
