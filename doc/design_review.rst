@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by hand calculation only. A second reading of the plan raised two more cases (SR1, SR2). The layout and model plan was reviewed once the whole circuit ran on the schematic (DR10 to DR13), the stress bench raised one more case (SR3), and the crossings one more (SR4). Each case below was worked through the plan, and each holds a fix and the bench or part that covers it. Where that part is not built yet, the case stands on the pending list (``signoff/pending``).
+The plan was reviewed against the specification before design work began, by hand calculation only. A second reading of the plan raised two more cases (SR1, SR2). The layout and model plan was reviewed once the whole circuit ran on the schematic (DR10 to DR13), the stress bench raised one more case (SR3), the crossings one more (SR4), and the datasheet's Kvco curve one more (SR5). Each case below was worked through the plan, and each holds a fix and the bench or part that covers it. Where that part is not built yet, the case stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,8 @@ The plan was reviewed against the specification before design work began, by han
      - medium
      - Range pull-downs widened from 4 to 6 um, which brought the node to 0.079 V at that crossing and 0.043 V at ss_hot (startup bench, extracted core).
      - startup bench at every corner (project row range_node); ``make crossings``.
+   * - SR5
+     - The kvco row judges the average gain over 0.2 to 1.6 V only. The model's local gain at tt peaks near vtune 0.6 V at 282 MHz/V in range B code 0 and falls below 10 MHz/V above about 1.3 V, where the varactor channel is off (``make plots``, slope of the tuning map), so a PLL that sizes its loop for the average gain can see ten times more or less.
+     - medium
+     - None in the oscillator, because every row is met and the curve depends on where the varactor gates sit (vbias). The datasheet gives Kvco against vtune at codes 0, 16 and 31 of each range and asks the PLL to hold vtune between about 0.3 and 1.0 V after band selection.
+     - ``make plots`` (record ``doc/records/kvco_tt.txt``); kvco bench at every corner for the average.

@@ -48,9 +48,22 @@ def test_target_is_not_half_or_double():
     assert calibrate.lowest_code(lambda code: 0.12 * code)[0] == 4
 
 
-def test_no_code_reaching_the_target_fails():
-    with pytest.raises(calibrate.BenchError, match="below 0.45"):
-        calibrate.lowest_code(lambda code: 0.02 * code)
+def test_no_code_reaching_the_target_gives_full_scale():
+    assert calibrate.lowest_code(lambda code: 0.02 * code) == (15, pytest.approx(0.30))
+
+
+def test_a_short_band_says_so(monkeypatch, capsys):
+    monkeypatch.setattr(calibrate, "band_swing", lambda bench, rng, bank, tail: 0.028 * tail)
+    assert calibrate.report_calibrated_code(None, "a", 31) == 15
+    out = capsys.readouterr().out
+    assert "# full-scale swing 0.42 V is below 0.45 V" in out
+    assert "cal_code = 15" in out
+
+
+def test_a_band_that_reaches_the_target_has_no_note(monkeypatch, capsys):
+    monkeypatch.setattr(calibrate, "band_swing", lambda bench, rng, bank, tail: 0.06 * tail)
+    assert calibrate.report_calibrated_code(None, "a", 31) == 8
+    assert "below" not in capsys.readouterr().out
 
 
 def test_a_failed_run_stops_the_search():

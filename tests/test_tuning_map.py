@@ -48,11 +48,17 @@ def test_tail_code_is_the_first_to_reach_the_target():
     assert tuning_map.calibrated_tail(dict(parameters, amp9=0.45, amp10=0.5)) == 9
 
 
-def test_a_band_that_never_reaches_the_target_fails():
+def test_a_band_that_never_reaches_the_target_runs_at_full_scale():
     parameters = vcomodel.read_parameters(CASES / "model_base.txt")
     weak = dict(parameters, **{f"amp{code}": 0.02 * code for code in range(1, 16)})
-    with pytest.raises(tuning_map.MapError, match="below 0.45"):
-        tuning_map.calibrated_tail(weak)
+    assert tuning_map.calibrated_tail(weak) == 15
+
+
+def test_a_table_without_a_code_fails():
+    parameters = vcomodel.read_parameters(CASES / "model_base.txt")
+    del parameters["amp8"]
+    with pytest.raises(tuning_map.MapError, match="no amp8"):
+        tuning_map.calibrated_tail(parameters)
 
 
 # parameter files

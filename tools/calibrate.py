@@ -8,8 +8,9 @@ and SIGNOFF_DIR:
 
     python3 tools/calibrate.py --range a --code 16
 
-prints `cal_code = N` and `cal_swing_v = V`. A failed simulation or a band
-whose full-scale swing stays below 0.45 V gives a message on stderr and a
+prints `cal_code = N` and `cal_swing_v = V`. A band whose full-scale swing
+stays below 0.45 V has no lower code to offer, so it runs at full scale, and a
+comment line says so. A failed simulation gives a message on stderr and a
 non-zero exit status.
 """
 
@@ -50,7 +51,8 @@ def lowest_code(swing_at, target=TARGET_V, full_scale=FULL_SCALE):
     """(code, swing) of the lowest code in 1..full_scale whose swing reaches target.
 
     The swing rises with the code, so a bisection needs about log2(full_scale)
-    runs. Codes are tried once each.
+    runs. Codes are tried once each. Where no code reaches target, full scale
+    comes back with its own swing, below target.
     """
     tried = {}
 
@@ -66,9 +68,7 @@ def lowest_code(swing_at, target=TARGET_V, full_scale=FULL_SCALE):
             high = middle
         else:
             low = middle + 1
-    if low > full_scale:
-        raise BenchError(f"full-scale swing {swing(full_scale):.4g} V is below {target} V")
-    return low, swing(low)
+    return min(low, full_scale), swing(min(low, full_scale))
 
 
 def code_bits(code, width):
@@ -203,6 +203,8 @@ def calibrated_code(bench, range_name, bank_code, swings=None):
 def report_calibrated_code(bench, range_name, bank_code, swings=None):
     """Find the band's calibrated code, print it and its swing, and return the code."""
     code, swing = calibrated_code(bench, range_name, bank_code, swings)
+    if swing < TARGET_V:
+        print(f"# full-scale swing {swing:.4g} V is below {TARGET_V} V, so the band runs at full scale")
     print(f"cal_code = {code}")
     print(f"cal_swing_v = {swing:.4g}")
     return code

@@ -43,11 +43,14 @@ def parameter_file(runs, corner, range_name, code, label="calibrated"):
 
 
 def calibrated_tail(parameters):
-    """Lowest tail code whose swing in the band's table reaches the calibration target."""
+    """Lowest tail code whose swing in the band's table reaches the calibration target.
+
+    A band that never reaches it runs at full scale, as the tuning bench runs it.
+    """
     try:
         return calibrate.lowest_code(lambda code: parameters[f"amp{code}"])[0]
-    except calibrate.BenchError as error:
-        raise MapError(str(error)) from None
+    except KeyError as error:
+        raise MapError(f"the band's table has no {error.args[0]}") from None
 
 
 def corner_bands(runs, corner):

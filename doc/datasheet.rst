@@ -1,0 +1,587 @@
+Slitank datasheet
+=================
+
+Slitank is a dual-range LC voltage-controlled oscillator on SKY130 for the clock PLL of a multi-rate serial link. One 2 nH centre-tapped coil serves both half-rate clocks, 2.5 GHz in range A and 3.125 GHz in range B. A range-select MIM pair moves the tank between the ranges, a 5-bit binary MIM bank sets the band, and an inversion-mode varactor array, AC-coupled to the tank, tunes within it. An NMOS cross-coupled pair fed by a 4-bit binary tail DAC restores the tank loss, and a resistor-loaded CML buffer drives the divide-by-two latch.
+
+The tail code is an amplitude calibration. The oscillator starts at full scale, and once the PLL has chosen its band it applies that band's calibrated tail code from the table below, which holds the single-ended swing near 0.45 V and every thin-oxide device below 1.98 V.
+
+Unless a figure says otherwise, it comes from ``make test`` in a fresh clone on 2026-12-25, which runs ``signoff run signoff/slitank.toml``. In that run the core (pair, bank, varactor and tail DAC) is the finger-merged extraction of the drawn layout, and the buffer and the divider-latch load are schematic. Model figures come from the Verilog-A model fitted to block runs of that extracted core at the same corner.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - tankp, tankn
+     - analog
+     - tank nodes, to the coil ends
+   * - vtune
+     - input
+     - fine tuning, 0.2 to 1.6 V, higher is faster
+   * - iref
+     - input
+     - 100 uA reference current into the tail DAC
+   * - range
+     - input
+     - 1 selects range A, 0 range B
+   * - b0 to b4
+     - input
+     - bank code, 0 is the highest frequency of a range and 31 the lowest
+   * - t0 to t3
+     - input
+     - tail code, 15 is full scale, 16/3 of iref a unit
+   * - clkp, clkn
+     - output
+     - CML clock to the divider latch
+
+Codes are static CMOS levels (0 or vdd). The core's own cell, slitank_core, also has the nbias output that biases the buffer.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - supply
+     - 1.62 to 1.98 V, 1.8 V typical
+   * - temperature
+     - -40 to 85 C
+   * - coil
+     - 2 nH differential, centre tap to vdd, Q of 10 at 2.5 GHz (two coupled halves of 0.625 nH, k = 0.6, 1.571 ohm in series with each)
+   * - tank rails
+     - 0.031 ohm in series with each coil end, computed from the drawn rails
+   * - reference
+     - 100 uA into iref
+   * - load
+     - the divider's latch clock input, two CML latches with 6 um clock pairs and 15 fF of wire a phase
+   * - tune voltage
+     - 0.2 to 1.6 V
+
+The corners of the rows are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C).
+
+Performance
+-----------
+
+Every row of the specification and the project's own rows, with the worst value over the corners at which the row runs. All are met, and ``signoff run signoff/slitank.toml`` ends in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source, bench
+   * - range_a_low, range A bottom (GHz)
+     - at most 2.45
+     - 2.4146
+     - ff_cold, calibrated tail
+     - model, tuning
+   * - range_a_high, range A top (GHz)
+     - at least 2.55
+     - 2.6009
+     - ss_hot, full-scale tail
+     - model, tuning
+   * - range_b_low, range B bottom (GHz)
+     - at most 3.06
+     - 2.7913
+     - ff_cold, calibrated tail
+     - model, tuning
+   * - range_b_high, range B top (GHz)
+     - at least 3.19
+     - 3.2330
+     - ss_hot, full-scale tail
+     - model, tuning
+   * - code_overlap, adjacent bank codes (MHz)
+     - at least 0
+     - 33.91
+     - ss_hot, range A, calibrated tail
+     - model, tuning
+   * - model_agreement (%)
+     - at most 1
+     - 0.498
+     - ss_cold, range B code 0, full-scale tail
+     - model against extracted, agreement
+   * - kvco, average over 0.2 to 1.6 V at bank code 16 (MHz/V)
+     - 30 to 120
+     - 35.92 and 85.51
+     - ss_cold range A full scale, ff_cold range B calibrated
+     - extracted, kvco
+   * - startup, t90 from the supply ramp (ns)
+     - at most 20
+     - 15.94
+     - ss_cold, range A code 31
+     - extracted, startup
+   * - gm_margin, worst of 30 seeds
+     - at least 2
+     - 3.00
+     - ss_hot, seed 1
+     - extracted, margin
+   * - core_gm_margin, worst of 30 seeds, core alone
+     - at least 2
+     - 3.05
+     - ss_hot
+     - extracted (finger-level), margin of ``signoff/slitank_core.toml``
+   * - swing, single-ended peak, range A (V)
+     - at least 0.4
+     - 0.518
+     - ss_hot
+     - extracted, swing
+   * - buffer_out at 3.19 GHz, peak differential (mV)
+     - at least 300
+     - 502
+     - ff_cold
+     - schematic buffer, buffer
+   * - power at full scale (mW)
+     - at most 19 at tt
+     - 17.80
+     - tt, range A
+     - extracted core and schematic buffer, whole
+   * - oscillates_typ and oscillates, clock at the latch (mV)
+     - at least 300
+     - 525
+     - ff_cold, range A
+     - extracted core and schematic buffer, whole
+   * - phase_noise at 1 MHz, range B, stretch (dBc/Hz)
+     - at most -110
+     - -122.0
+     - ss_hot
+     - estimate from .noise of the extracted core, noise
+   * - code_settle, 200 ns after a code change (%)
+     - at most 0.1
+     - 0.050
+     - ss_hot
+     - extracted, codechange
+   * - calibration_reach, full-scale swing at bank codes 0 and 31 (V)
+     - at least 0.45
+     - 0.531
+     - ss_hot, range A code 31
+     - extracted, tuning
+   * - range_node, 5 ns after the ramp (V)
+     - at most 0.1
+     - 0.043
+     - ss_hot
+     - extracted, startup
+   * - stress, largest device voltage at the calibrated code (V)
+     - at most 1.98
+     - 1.941
+     - ff_cold, range B code 31
+     - extracted, stress
+
+code_settle, calibration_reach, range_node and stress are the project's own rows. core_gm_margin comes from ``signoff run signoff/slitank_core.toml`` in the same ``make test``, which also holds the core's DRC, LVS and LEF.
+
+Tuning
+------
+
+The tuning bench fits the model at each corner and runs it over the 32 bank codes of each range at vtune 0.2 and 1.6 V, once at full-scale tail and once with every band at its calibrated code. The spans below are the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail
+     - Range A (GHz)
+     - Range B (GHz)
+     - Worst overlap (MHz)
+   * - tt
+     - full scale
+     - 2.2772 to 2.7085
+     - 2.6256 to 3.3267
+     - 43.64
+   * - tt
+     - calibrated
+     - 2.2845 to 2.7468
+     - 2.6557 to 3.4642
+     - 44.49
+   * - ss_hot
+     - full scale
+     - 2.1644 to 2.6009
+     - 2.5170 to 3.2330
+     - 35.29
+   * - ss_hot
+     - calibrated
+     - 2.1649 to 2.6241
+     - 2.5300 to 3.3489
+     - 33.91
+   * - ss_cold
+     - full scale
+     - 2.1697 to 2.6049
+     - 2.5231 to 3.2456
+     - 34.01
+   * - ss_cold
+     - calibrated
+     - 2.1686 to 2.6332
+     - 2.5380 to 3.3677
+     - 34.89
+   * - ff_cold
+     - full scale
+     - 2.3951 to 2.8233
+     - 2.7416 to 3.4221
+     - 51.33
+   * - ff_cold
+     - calibrated
+     - 2.4146 to 2.8807
+     - 2.7913 to 3.5991
+     - 52.95
+
+The worst overlap is always in range A. The calibrated tail raises range B's top most, because the smaller swing leaves less of the pair's and the varactor's capacitance on the tank.
+
+.. image:: plots/tuning_map.png
+   :alt: 64-code tuning map at tt, ss_hot, ss_cold and ff_cold
+
+The map (``make map``, record ``doc/records/tuning_map.txt``) draws every code of both ranges against vtune at the calibrated tail code, from the same model fits.
+
+The gain is far from constant over the tune range. The varactor's channel turns on between about 0.3 and 1.0 V, so the local Kvco at tt peaks near vtune 0.6 V at 151 MHz/V in range A and 282 MHz/V in range B (both at code 0), and falls below 10 MHz/V above about 1.3 V (``make plots``, slope of the map at tt, record ``doc/records/kvco_tt.txt``). The averages over 0.2 to 1.6 V at tt are 60.9, 47.1 and 38.3 MHz/V at codes 0, 16 and 31 of range A and 118.1, 80.3 and 60.6 MHz/V in range B. The kvco row judges the average at code 16 only. The PLL should keep vtune between about 0.3 and 1.0 V after band selection and size its loop for the peak gain.
+
+.. image:: plots/kvco_tt.png
+   :alt: Kvco against vtune at tt, codes 0, 16 and 31 of both ranges
+
+At bank code 16, vtune 0.9 V and full-scale tail, the whole circuit runs at these frequencies (whole bench, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range A (GHz)
+     - Range B (GHz)
+   * - tt
+     - 2.4716
+     - 2.9176
+   * - ss_hot
+     - 2.3649
+     - 2.8200
+   * - ss_cold
+     - 2.3728
+     - 2.8308
+   * - ff_cold
+     - 2.5841
+     - 3.0211
+
+Calibrated tail code
+--------------------
+
+The calibrated code of a band is the lowest tail code whose settled single-ended swing at vtune 0.9 V is at least 0.45 V (``tools/calibrate.py``). At bank codes 0 and 31 the tuning bench finds it from transient runs of the extracted core. Between them it interpolates the swing-per-code table linearly in 1/C of the band, because the current-limited swing follows the tank's parallel resistance. The kvco bench finds the code at bank code 16 from its own transistor runs, and it matches the table at every corner (9 and 7 at tt, 11 and 8 at ss_hot, 11 and 7 at ss_cold, 8 and 6 at ff_cold, for ranges A and B).
+
+========= ===== ========= ========== ========== ===== ========= ========== ==========
+Bank code A, tt A, ss_hot A, ss_cold A, ff_cold B, tt B, ss_hot B, ss_cold B, ff_cold
+========= ===== ========= ========== ========== ===== ========= ========== ==========
+0         8     9         8          7          5     5         5          4
+1         8     9         9          7          5     5         5          4
+2         8     9         9          7          5     5         5          4
+3         8     9         9          7          5     5         5          5
+4         8     10        9          7          5     6         5          5
+5         8     10        9          7          5     6         6          5
+6         8     10        9          7          5     6         6          5
+7         8     10        9          7          5     6         6          5
+8         9     10        10         7          6     6         6          5
+9         9     10        10         7          6     7         6          5
+10        9     10        10         8          6     7         6          5
+11        9     11        10         8          6     7         6          5
+12        9     11        10         8          6     7         7          6
+13        9     11        10         8          6     7         7          6
+14        9     11        10         8          6     7         7          6
+15        9     11        10         8          6     8         7          6
+16        9     11        11         8          7     8         7          6
+17        10    11        11         8          7     8         7          6
+18        10    12        11         8          7     8         8          6
+19        10    12        11         8          7     8         8          6
+20        10    12        11         8          7     8         8          6
+21        10    12        11         8          7     9         8          6
+22        10    12        11         9          7     9         8          6
+23        10    12        11         9          7     9         8          6
+24        10    12        11         9          8     9         8          6
+25        10    12        12         9          8     9         8          7
+26        10    13        12         9          8     9         9          7
+27        11    13        12         9          8     9         9          7
+28        11    13        12         9          8     9         9          7
+29        11    13        12         9          8     10        9          7
+30        11    13        12         9          8     10        9          7
+31        11    13        12         9          8     10        9          7
+========= ===== ========= ========== ========== ===== ========= ========== ==========
+
+One tail step near the calibrated code moves the swing by 10 to 14 %, so the swing stays between 0.45 and about 0.52 V. Range B's bank code 16 at tt reaches 0.4469 V at tail code 6, 3 mV short of the bound, so a band can sit on a code edge and move by one code with a small change of condition. Any code from the calibrated one up to full scale keeps the tank running. The PLL should take the code at the corner nearest its own condition, or the higher of two neighbours.
+
+Swing against tail code at bank code 16 and vtune 0.9 V, tt (``make plots``, swing-per-tail-code bench in ``plots/slitank.toml``, record ``doc/records/tail_swing_tt.txt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail code
+     - 2
+     - 4
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 12
+     - 15
+   * - Range A (V)
+     - 0.069
+     - 0.192
+     - 0.297
+     - 0.350
+     - 0.402
+     - 0.453
+     - 0.500
+     - 0.587
+     - 0.707
+   * - Range B (V)
+     - 0.133
+     - 0.296
+     - 0.447
+     - 0.510
+     - 0.566
+     - 0.617
+     - 0.666
+     - 0.762
+     - 0.903
+
+At tail code 1 the oscillation decays in both ranges.
+
+.. image:: plots/tail_swing_tt.png
+   :alt: single-ended swing against tail code at tt
+
+Start-up
+--------
+
+From a 1 ns supply ramp at full-scale tail, the tank reaches 90 % of its final amplitude in 12.3 ns (range A code 31) and 12.0 ns (range B code 0) at tt, and in at most 15.9 ns at ss_cold (startup bench). A 100 uA differential kick at 5 ns starts the bench. The range-pair switch node is at most 0.043 V 5 ns after the ramp at the four corners, and 0.079 V at ss with low R and C (``make crossings``).
+
+.. image:: plots/startup_tt.png
+   :alt: start-up envelope at tt
+
+Model agreement
+---------------
+
+The agreement bench fits the model as the tuning bench does, without sharing its files, and compares it with 20 ns transients of the extracted core with its coil. Errors in percent, model against transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - A code 0, vtune 1.6 V, full scale
+     - 0.273
+     - 0.197
+     - 0.222
+     - 0.348
+   * - A code 0, calibrated
+     - 0.140
+     - 0.125
+     - 0.095
+     - 0.132
+   * - A code 16, vtune 0.9 V, full scale
+     - 0.166
+     - 0.111
+     - 0.067
+     - 0.253
+   * - A code 16, calibrated
+     - 0.070
+     - 0.051
+     - 0.098
+     - 0.116
+   * - A code 31, vtune 0.2 V, full scale
+     - 0.047
+     - 0.023
+     - 0.019
+     - 0.064
+   * - A code 31, calibrated
+     - 0.060
+     - 0.087
+     - 0.112
+     - 0.133
+   * - B code 0, vtune 1.6 V, full scale
+     - 0.469
+     - 0.417
+     - 0.498
+     - 0.468
+   * - B code 0, calibrated
+     - 0.358
+     - 0.277
+     - 0.361
+     - 0.447
+   * - B code 16, vtune 0.9 V, full scale
+     - 0.335
+     - 0.219
+     - 0.272
+     - 0.380
+   * - B code 16, calibrated
+     - 0.043
+     - 0.155
+     - 0.112
+     - 0.024
+   * - B code 31, vtune 0.2 V, full scale
+     - 0.092
+     - 0.080
+     - 0.078
+     - 0.135
+   * - B code 31, calibrated
+     - 0.248
+     - 0.083
+     - 0.123
+     - 0.176
+
+The largest errors are at full scale in range B code 0, where the swing is largest (1.11 V single-ended at tt), and there the model runs high at every corner.
+
+Device voltages
+---------------
+
+The stress bench runs both ranges at bank codes 0 (vtune 1.6 V) and 31 (vtune 0.2 V) at ff_cold, each band at its calibrated code (7, 9, 4 and 7 for A0, A31, B0 and B31), and takes the largest voltages of each device group from 10 to 15 ns (``make stress``, record ``doc/records/stress_ff_cold.txt``). Oxide is the largest gate-source, gate-drain or drain-source voltage, and junction the largest drain or source to body voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Calibrated, oxide (V)
+     - Calibrated, junction (V)
+     - Full scale, oxide (V)
+     - Full scale, junction (V)
+   * - pair
+     - 1.083
+     - 2.491
+     - 2.345
+     - 3.122
+   * - range switch
+     - 1.936
+     - 1.701
+     - 2.187
+     - 2.179
+   * - bank switches
+     - 1.941
+     - 1.752
+     - 2.250
+     - 2.244
+   * - varactor
+     - 1.438
+     - 1.600
+     - 1.678
+     - 1.601
+   * - tail
+     - 1.440
+     - 1.951
+     - 1.307
+     - 1.307
+   * - controls
+     - 1.937
+     - 1.934
+     - 1.955
+     - 1.947
+   * - buffer input
+     - 1.237
+     - 1.995
+     - 1.693
+     - 2.019
+
+At the calibrated code every thin-oxide device stays at or below 1.941 V. Full scale is the start-up condition, and at ff_cold it puts up to 2.35 V across the pair and 2.25 V on the bank switches until the PLL applies the calibrated code. The time spent there should be kept to the band search. The pair's drain-body junctions see the supply plus the swing, as in any centre-tapped NMOS tank.
+
+Mismatch yield
+--------------
+
+``make yield`` runs the margin bench at ss_hot (1.62 V, 85 C) over 200 fixed seeds. All 200 meet the ratio of 2, with a worst of 2.973 (record ``doc/records/yield_ss_hot.txt``, extracted core).
+
+Power
+-----
+
+Supply power of the core and buffer at full-scale tail, whole bench at bank code 16 (the latch load has its own supply):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range A (mW)
+     - Range B (mW)
+   * - tt
+     - 17.80
+     - 17.71
+   * - ss_hot
+     - 15.69
+     - 15.62
+   * - ss_cold
+     - 15.74
+     - 15.70
+   * - ff_cold
+     - 19.94
+     - 19.80
+
+The specification sets 19 mW at tt only. Power follows the supply, because the tail mirrors a fixed reference, and reaches 19.84 mW at ff with 1.98 V, -40 C and high R and C (``make crossings``).
+
+Supply pushing and temperature drift
+------------------------------------
+
+At tt, bank code 16, vtune 0.9 V and full-scale tail (``make drift``, record ``doc/records/drift_tt.txt``, whole bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range A
+     - Range B
+   * - supply pushing, 1.7 to 1.9 V
+     - -41.3 MHz/V
+     - -53.4 MHz/V
+   * - temperature drift, -40 to 85 C
+     - -69 kHz/K
+     - -94 kHz/K
+
+Most of the pushing comes from vbias, which follows the supply through its divider and biases the varactor gates. The PLL's loop must reject supply noise with this pushing in mind.
+
+Phase noise
+-----------
+
+The estimate for range B at code 0 and vtune 1.6 V uses Leeson's equation with the tank's input-referred noise current from a .noise run at f0 with the tail on, the tank's loss and Q from an .ac run with the tail off, and the differential amplitude from a transient. The core's poly resistors enter as the thermal noise of their computed share of the tank loss. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - at 1 MHz (dBc/Hz)
+     - -122.7
+     - -122.0
+     - -123.6
+     - -122.8
+
+At tt the tank's Q is 11.0 at 3.367 GHz, which puts the Leeson corner at 153 MHz, and the estimate is -102.7 dBc/Hz at 100 kHz and -142.7 dBc/Hz at 10 MHz (``make plots``, record ``doc/records/noise_tt.txt``).
+
+.. image:: plots/noise_tt.png
+   :alt: phase-noise estimate at tt
+
+Layout
+------
+
+The core is one Magic cell, 252.5 x 238.8 um (60295 um2), drawn by ``layout/slitank_core.tcl`` from the kit's generators and mirrored about the tank's centre line. The coil connects at the top edge. It passes DRC and LVS, and its LEF is built beside it by ``make layout`` in ``build/layout``. The buffer is not drawn.
+
+.. image:: slitank_core_layout.png
+   :alt: core layout
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Where
+   * - netlists, one cell a file
+     - ``spice/``
+   * - layout script, GDS and LEF
+     - ``layout/``, built into ``build/layout`` by ``make layout``
+   * - extracted core, finger-merged
+     - ``build/layout/slitank_core_merged.spice``, by ``make extracted``
+   * - Verilog-A model
+     - ``model/slitank.va``, compiled by ``make model``; its parameters are fitted per corner by the tuning and agreement benches
