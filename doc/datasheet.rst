@@ -128,8 +128,8 @@ Every row of the specification and the project's own rows, with the worst value 
      - extracted, margin
    * - core_gm_margin, worst of 30 seeds, core alone
      - at least 2
-     - 3.05
-     - ss_hot
+     - 2.95
+     - ss_hot, seed 2
      - extracted (finger-level), margin of ``signoff/slitank_core.toml``
    * - swing, single-ended peak, range A (V)
      - at least 0.4

@@ -238,9 +238,9 @@ The rails are met4 and met5 stacked and stitched with via4, 26 um wide (x from 4
 Extraction and bench CPU time
 -----------------------------
 
-Magic's extraction of the drawn core holds 934 MOSFET fingers and 277 parasitic capacitors. One run of the longest bench, codechange (two 230 ns transients), on that netlist at tt took 17 min 28 s on one core (``time signoff sim signoff/slitank.toml codechange --corner tt -j 1``), against 57 s for the schematic. At that ratio the whole configuration would need about 4.5 CPU-hours, and CI would pass 30 minutes on 8 cores. The core is therefore signed off on a finger-merged extraction of the same layout through its ``extracted`` key. ``make extracted`` runs ``signoff extract`` and ``tools/merge_fingers.py`` after the layout, which turns fingers with the same model, gate, body, length, finger width and drain-source net pair into one device with nf set and the junction areas and perimeters of each net summed. Every parasitic capacitor stays, and the 934 fingers become 62 devices. The same codechange run took 63 s, and a whole ``signoff run signoff/slitank.toml -j 6`` took 4 min 4 s. Merged fingers share one mismatch draw, as the schematic's did, where separate fingers would have averaged it.
+Magic's extraction of the drawn core holds 934 MOSFET fingers and 277 parasitic capacitors. One run of the longest bench, codechange (two 230 ns transients), on that netlist at tt took 17 min 28 s on one core (``time signoff sim signoff/slitank.toml codechange --corner tt -j 1``), against 57 s for the schematic. At that ratio the whole configuration would need about 4.5 CPU-hours, and CI would pass 30 minutes on 8 cores. The core is therefore signed off on a finger-merged extraction of the same layout through its ``extracted`` key. ``make extracted`` runs ``signoff extract`` and ``tools/merge_fingers.py`` after the layout, which turns fingers with the same model, gate, body, length, finger width and drain-source net pair into one device with nf set and the junction areas and perimeters of each net summed. Every parasitic capacitor stays, and the 934 fingers become 62 devices. The same codechange run took 63 s, and a whole ``signoff run signoff/slitank.toml -j 6`` took 4 min 4 s. With the tuning and agreement benches, the vlow rail and the start clamp, the drawn core holds 954 fingers in 63 merged devices, and ``.ci/run`` in a fresh clone took 16 min 9 s on 8 cores, of which the main configuration's rows took 579 s and its faults 314 s (2026-12-25). Merged fingers share one mismatch draw, as the schematic's did, where separate fingers would have averaged it.
 
-The core's own configuration (``signoff/slitank_core.toml``) keeps signoff's finger-level extraction, because its one bench is an .ac run. Its margin row and the main configuration's read the same condition on the two netlists: 3.08 on the finger-level extraction and 3.11 on the merged one, worst of 30 seeds at ss_hot (``make test`` in a fresh clone, 2026-12-25).
+The core's own configuration (``signoff/slitank_core.toml``) keeps signoff's finger-level extraction, because its one bench is an .ac run. Its margin row and the main configuration's read the same condition on the two netlists: 3.08 on the finger-level extraction and 3.11 on the merged one, worst of 30 seeds at ss_hot, before vlow (``make test`` in a fresh clone, 2026-12-25). On the final core they read 2.95 and 3.00 in the last ``make test``.
 
 Two things were seen while moving the benches onto the extraction. A deck that probes ``v(xdut.xcore.xbank.rangep)`` found no such vector, because the extracted core is flat (the net is ``xbank_rangep``) and the decks reach the core through the slitank level, so the startup and codechange decks name the extracted net. The ``netlist`` column of signoff's ``values.csv`` reads ``schematic`` for every figure of ``signoff/slitank.toml``, although each run's ``cells.spice`` holds the merged extraction with its 277 capacitors. Figures in the README were checked against those files.
 

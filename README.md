@@ -33,7 +33,7 @@ The figures below come from `make test` in a fresh clone on 2026-12-25, which ru
 | kvco (MHz/V, full-scale and calibrated tail, both ranges) | 30 to 120 | 42.8 to 77.3 | 37.7 to 68.2 | 35.9 to 69.9 | 47.7 to 85.5 | kvco, extracted |
 | startup t90 (ns) | at most 20 | 12.3 | 15.5 | 15.9 | 10.2 | startup, extracted |
 | gm_margin, worst of 30 seeds | at least 2 | | 3.00 | | | margin, extracted |
-| core_gm_margin, worst of 30 seeds, core alone | at least 2 | | CORE_MARGIN | | | margin in slitank_core.toml, extracted (finger-level) |
+| core_gm_margin, worst of 30 seeds, core alone | at least 2 | | 2.95 | | | margin in slitank_core.toml, extracted (finger-level) |
 | swing, single-ended peak (V) | at least 0.4 | | 0.518 | | | swing, extracted |
 | buffer_out, peak differential (mV) | at least 300 | 569 | 625 | 619 | 502 | buffer, schematic |
 | power (mW) | at most 19 | 17.8 | | | | whole, extracted core |
