@@ -30,11 +30,7 @@ def transistor_frequency(bench, name, parameters):
 
 
 def measure_agreement(bench):
-    if not modelfit.OSDI.exists():
-        raise calibrate.BenchError(f"{modelfit.OSDI} is missing (make model builds it)")
-    end, codes = modelfit.end_tables(bench)
-    fit, capacitances = modelfit.fit_corner(bench, end, codes)
-    tables = modelfit.band_tables(end, capacitances)
+    fit, tables, codes = modelfit.fit_from_block_runs(bench)
 
     for range_name in modelfit.RANGES:
         print(f"# band {range_name}16")

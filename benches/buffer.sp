@@ -10,8 +10,17 @@ rsupply supply vdd 0.2
 iref vdd iref 100u
 rref vdd iref 1meg
 
+* vbias and vlow stand in for the bank's divider, with its source resistance
+* (3 k over 7 k at vbias, 250 ohm at vlow) and its 0.8 pF taps
+vbiassrc biassrc 0 {0.7*vdd}
+rbias biassrc vbias 2.1k
+cbias vbias 0 0.8p
+vlowsrc lowsrc 0 {0.025*vdd}
+rlow lowsrc vlow 244
+clow vlow 0 0.8p
+
 * tail dac off; only its buffer bias is used
-xbias vdd nbias iref 0 0 0 0 vdd 0 vdd 0 slitank_tail
+xbias vdd nbias iref 0 0 0 0 vbias vlow vdd 0 slitank_tail
 
 * tank stand-in: 0.4 V peak a side around vdd through 200 ohm
 vinp srcp 0 sin({vdd} {amp} {fin} 0 0 0)

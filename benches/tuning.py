@@ -46,11 +46,7 @@ def report(cases_run, frequencies):
 
 
 def measure_tuning(bench):
-    if not modelfit.OSDI.exists():
-        raise calibrate.BenchError(f"{modelfit.OSDI} is missing (make model builds it)")
-    tables, codes = modelfit.end_tables(bench)
-    fit, capacitances = modelfit.fit_corner(bench, tables, codes)
-    tables = modelfit.band_tables(tables, capacitances)
+    fit, tables, _ = modelfit.fit_from_block_runs(bench)
 
     def calibrated_code(table):
         return calibrate.lowest_code(lambda code: table[code - 1])[0]

@@ -25,8 +25,9 @@ xclamp vlow start vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
 + ad=25 as=27.5 pd=110 ps=121
 
 * fixed mim pair, anti-parallel, trimmed to range B top
-* 8.9 um after extraction, which added 0.29 pF of rails and wiring: range B
-* top 3.278 GHz at ss_hot against range A bottom 2.412 GHz at ff_cold (hand .ac)
+* 8.9 um after extraction, which added 0.29 pF of rails and wiring: the model
+* puts range B top at 3.233 GHz at ss_hot and range A bottom at 2.415 GHz at
+* ff_cold, 1.3 and 1.4 % outside their bands (tuning)
 xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 

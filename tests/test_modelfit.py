@@ -186,3 +186,9 @@ def test_corner_fit_interpolates_between_the_bracketing_amplitudes():
     assert calibrated["aref"] == 0.4
     assert calibrated["vs"] == 0.25
     assert calibrated["amp9"] == pytest.approx(0.45)
+
+
+def test_block_runs_without_the_compiled_model_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(modelfit, "OSDI", tmp_path / "slitank.osdi")
+    with pytest.raises(modelfit.calibrate.BenchError, match="slitank.osdi is missing"):
+        modelfit.fit_from_block_runs(None)

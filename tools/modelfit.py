@@ -375,3 +375,12 @@ def fit_corner(bench, tables, codes):
     vdd = float(os.environ["SIGNOFF_VDD"])
     fit = CornerFit(bank, coil, curves, vdd)
     return fit, capacitances
+
+
+def fit_from_block_runs(bench):
+    """(CornerFit, swing table of every band, calibrated codes of the end bands) of this corner."""
+    if not OSDI.exists():
+        raise calibrate.BenchError(f"{OSDI} is missing (make model builds it)")
+    ends, codes = end_tables(bench)
+    fit, capacitances = fit_corner(bench, ends, codes)
+    return fit, band_tables(ends, capacitances), codes
