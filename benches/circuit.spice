@@ -3,6 +3,7 @@
 .include ../spice/slitank_pair.spice
 .include ../spice/slitank_bank.spice
 .include ../spice/slitank_varactor.spice
+.include ../spice/slitank_bias.spice
 .include ../spice/slitank_tail.spice
 .include ../spice/slitank_core.spice
 .include ../spice/slitank_buffer.spice

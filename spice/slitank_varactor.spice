@@ -1,7 +1,7 @@
 * slitank_varactor: inversion-mode nmos varactors, gates ac-coupled to the tank
 
-.subckt slitank_varactor tankp tankn vtune vbias vss
-* 1 pF coupling: gate dc at vbias, 0.65 to 0.86 of the swing reaches the gate
+.subckt slitank_varactor tankp tankn vtune vgate vss
+* 1 pF coupling: gate dc at vgate, 0.65 to 0.86 of the swing reaches the gate
 xccp tankp gatep sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xccn tankn gaten sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
@@ -12,7 +12,7 @@ xvp vtune gatep vtune vss sky130_fd_pr__nfet_01v8 w=135 l=0.5 nf=27
 xvn vtune gaten vtune vss sky130_fd_pr__nfet_01v8 w=135 l=0.5 nf=27
 + ad=33.75 as=37.5 pd=162 ps=180
 
-* gate bias, 20 kohm: 10 to 18 uS of differential tank loss, 30 ns to follow vbias
-xrgp vbias gatep vss sky130_fd_pr__res_high_po_0p35 l=17.45
-xrgn vbias gaten vss sky130_fd_pr__res_high_po_0p35 l=17.45
+* gate bias, 20 kohm: 10 to 18 uS of differential tank loss, 28 ns to follow a code change (code_settle)
+xrgp vgate gatep vss sky130_fd_pr__res_high_po_0p35 l=17.45
+xrgn vgate gaten vss sky130_fd_pr__res_high_po_0p35 l=17.45
 .ends slitank_varactor

@@ -281,6 +281,64 @@ def test_t90_fails_outside_the_band(tmp_path):
     assert_fails(run("t90", path, "--signal", 1))
 
 
+# settling of a level
+
+SETTLE_TAU = 10e-6
+
+
+def level(shape, stop=150e-6, step=0.05e-6):
+    times = [k * step for k in range(int(round(stop / step)) + 1)]
+    return times, [shape(t) for t in times]
+
+
+@pytest.mark.parametrize("start, final, tau", [
+    (0.0, 1.2, SETTLE_TAU), (2.0, 1.2, SETTLE_TAU), (0.0, 1.2, 1.5 * SETTLE_TAU)],
+    ids=["rising", "falling", "slower"])
+def test_settle_of_an_exponential(tmp_path, start, final, tau):
+    times, values = level(lambda t: final + (start - final) * math.exp(-t / tau))
+    path = write_waveform(tmp_path / "bias.txt", ["time", "v(vgate)"], times, values)
+    result = figure(run("settle", path, "--signal", 1, "--band", 1e-3, "--final", 5e-6,
+                        "--scale", 1e-6, "--name", "settle_us"), "settle_us") * 1e-6
+    expected = tau * math.log(abs(start - final) / (1e-3 * final))
+    # in the slower case the final window still sits 6e-5 of the step short of its end value
+    assert abs(result - expected) < 1e-6
+
+
+@pytest.mark.parametrize("steps", [(1.1, 1.3), (1.3, 1.1)])
+def test_settle_takes_the_last_exit(tmp_path, steps):
+    def shape(t):
+        if t < 20e-6:
+            return steps[0]
+        if t < 40e-6:
+            return steps[1]
+        return 1.2
+    times, values = level(shape)
+    path = write_waveform(tmp_path / "bias.txt", ["time", "v(vgate)"], times, values)
+    result = figure(run("settle", path, "--signal", 1, "--band", 1e-3, "--final", 5e-6),
+                    "settle")
+    assert 40e-6 - 0.06e-6 <= result <= 40e-6 + 0.06e-6
+
+
+def test_settle_counts_from_the_origin(tmp_path):
+    times, values = level(lambda t: 1.2 * (1 - math.exp(-t / SETTLE_TAU)))
+    path = write_waveform(tmp_path / "bias.txt", ["time", "v(vgate)"], times, values)
+    result = figure(run("settle", path, "--signal", 1, "--band", 1e-3, "--final", 5e-6,
+                        "--origin", 10e-6), "settle")
+    assert abs(result - (SETTLE_TAU * math.log(1e3) - 10e-6)) < 0.2e-6
+
+
+def test_settle_fails_while_still_moving(tmp_path):
+    times, values = level(lambda t: 1.2 * (1 - math.exp(-t / 100e-6)))
+    path = write_waveform(tmp_path / "bias.txt", ["time", "v(vgate)"], times, values)
+    assert_fails(run("settle", path, "--signal", 1, "--band", 1e-3, "--final", 5e-6))
+
+
+def test_settle_needs_its_final_window(tmp_path):
+    times, values = level(lambda t: 1.2, stop=2e-6)
+    path = write_waveform(tmp_path / "bias.txt", ["time", "v(vgate)"], times, values)
+    assert_fails(run("settle", path, "--signal", 1, "--band", 1e-3, "--final", 5e-6))
+
+
 # unreadable input
 
 GOOD_HEADER = " time            v(out)\n"

@@ -34,6 +34,7 @@ LEVELS = [
     ("slitank_pair", "slitank_pair.spice"),
     ("slitank_bank", "slitank_bank.spice"),
     ("slitank_varactor", "slitank_varactor.spice"),
+    ("slitank_bias", "slitank_bias.spice"),
     ("slitank_tail", "slitank_tail.spice"),
     ("slitank_core", "slitank_core.spice"),
     ("slitank_buffer", "slitank_buffer.spice"),

@@ -15,7 +15,8 @@ import argparse
 import math
 import sys
 
-MIN_CYCLES = {"frequency": 20, "gain": 20, "drift": 20, "amplitude": 5, "t90": 5}
+# settle reads a level, not cycles, and ignores --min-cycles
+MIN_CYCLES = {"frequency": 20, "gain": 20, "drift": 20, "amplitude": 5, "t90": 5, "settle": 1}
 
 
 class MeasureError(Exception):
@@ -171,6 +172,33 @@ def settling_time(times, values, final, band, origin, min_cycles):
     return envelope[first][0] - origin
 
 
+def level_settling_time(times, values, final, band, origin):
+    """Time from origin at which a level last enters band (a fraction) of its final value.
+
+    The final value is the time-weighted mean over the last `final` seconds; the
+    entry is interpolated between the last sample outside the band and the next.
+    """
+    window = [(t, v) for t, v in zip(times, values) if t >= times[-1] - final]
+    if len(window) < 2 or times[-1] - times[0] < final:
+        raise MeasureError(f"the run is shorter than the final window of {final:g} s")
+    span = window[-1][0] - window[0][0]
+    settled = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(window, window[1:])) / span
+    if settled == 0:
+        raise MeasureError("the final value is zero, so a relative band has no width")
+    width = band * abs(settled)
+    outside = [k for k, value in enumerate(values) if abs(value - settled) > width]
+    if not outside:
+        return times[0] - origin
+    last = outside[-1]
+    if last == len(values) - 1:
+        raise MeasureError(f"the level ends outside {band:g} of its final value {settled:g}")
+    # interpolate to the band edge on the side it came from
+    edge = settled + width if values[last] > settled else settled - width
+    before, after = values[last], values[last + 1]
+    fraction = (edge - before) / (after - before) if after != before else 1.0
+    return times[last] + fraction * (times[last + 1] - times[last]) - origin
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -180,7 +208,8 @@ def parse_arguments(argv):
              "FILE to --other over --low to --high, drift as the frequency's distance "
              "in percent from its value in the reference window (of --other if given), "
              "amplitude as the mean per-cycle "
-             "(max - min) / 2, or t90, the start-up time to within the band")
+             "(max - min) / 2, t90, the start-up time of the envelope to within the band, "
+             "or settle, the time a level (not an oscillation) takes to stay within the band")
     parser.add_argument("file", help="wrdata output")
     parser.add_argument("--other", help="gain: wrdata output at the --high control value; "
                         "drift: wrdata output that holds the reference window")
@@ -202,11 +231,12 @@ def parse_arguments(argv):
                         help="whole cycles required in the window, or in the final "
                              "window for t90 (default: 20 for frequency, else 5)")
     parser.add_argument("--final", type=float, default=10e-9,
-                        help="t90: length in s of the window that sets the final amplitude")
+                        help="t90, settle: length in s of the window that sets the final "
+                             "amplitude or level")
     parser.add_argument("--band", type=float, default=0.1,
-                        help="t90: settling band as a fraction of the final amplitude")
+                        help="t90, settle: settling band as a fraction of the final value")
     parser.add_argument("--origin", type=float, default=0.0,
-                        help="t90: time in s from which t90 is counted")
+                        help="t90, settle: time in s from which the time is counted")
     arguments = parser.parse_args(argv)
 
     if arguments.min_cycles is None:
@@ -262,6 +292,9 @@ def main(argv=None):
                 value = frequency(times, values, arguments.min_cycles)
             elif arguments.quantity == "amplitude":
                 value = amplitude(times, values, arguments.min_cycles)
+            elif arguments.quantity == "settle":
+                value = level_settling_time(times, values, arguments.final, arguments.band,
+                                            arguments.origin)
             else:
                 value = settling_time(times, values, arguments.final, arguments.band,
                                       arguments.origin, arguments.min_cycles)
