@@ -564,7 +564,7 @@ At tt the tank's Q is 11.0 at 3.367 GHz, which puts the Leeson corner at 153 MHz
 Layout
 ------
 
-The core is one Magic cell, 252.5 x 238.8 um (60295 um2), drawn by ``layout/slitank_core.tcl`` from the kit's generators and mirrored about the tank's centre line. The coil connects at the top edge. It passes DRC and LVS, and its LEF is built beside it by ``make layout`` in ``build/layout``. The buffer is not drawn.
+The core is one Magic cell, 252.5 x 324.8 um (82009 um2), drawn by ``layout/slitank_core.tcl`` from the kit's generators, its tank blocks mirrored about the tank's centre line and the varactor bias below them. The coil connects at the top edge. It passes DRC and LVS, and its LEF is built beside it by ``make layout`` in ``build/layout``. The buffer is not drawn.
 
 .. image:: slitank_core_layout.png
    :alt: core layout

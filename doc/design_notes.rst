@@ -219,7 +219,7 @@ The extracted core then reads 1.941 V, with the bank switches highest (table abo
 Layout
 ------
 
-The core is one Magic cell drawn by ``layout/slitank_core.tcl``, which sources one script a block (bank, varactor, pair, tail DAC), places the blocks in a column on the tank's centre line and draws the rails, the side buses and the ports. Each block script draws its devices with the kit's generators, wires them itself and hands back its bounding box and pin shapes. From the top edge, where the coil connects, the column holds the bank, the varactor, the pair and the tail DAC. The core is 252.5 x 238.8 um (60295 um2, signoff's lvs figure).
+The core is one Magic cell drawn by ``layout/slitank_core.tcl``, which sources one script a block (bank, varactor, pair, tail DAC, varactor bias), places the blocks in a column on the tank's centre line and draws the rails, the side buses and the ports. Each block script draws its devices with the kit's generators, wires them itself and hands back its bounding box and pin shapes. From the top edge, where the coil connects, the column holds the bank, the varactor, the pair, the tail DAC and the varactor bias. The core is 252.5 x 324.8 um (82009 um2, signoff's lvs figure in ``signoff run signoff/slitank_core.toml``). It was 252.5 x 238.8 um before the bias cell was drawn.
 
 The floorplan departs from the plan in these points, each for the reason given.
 
@@ -229,6 +229,9 @@ The floorplan departs from the plan in these points, each for the reason given.
 - The pair is one row of 66 fingers at 0.44 um pitch in AABBBBAA groups with one end dummy at each end. Its halves are images of each other turned 180 degrees about the centre rather than mirrored, because mirrored gate bars would have to cross. Each gate bar runs under the drain bar of the other half, so the cross-coupling is spread along the row rather than crossing once at the line. Its tail-to-drain capacitance is 40.1 fF on each side in an extraction of the pair cell alone. The drain current from the row's far end runs about 29 um on a 2 um met2 bar, about 1.8 ohm by hand from the sheet value, in series with the pair's own current and not with the tank's.
 - The bank's control inverters sit on the left only, because one inverter serves both halves of a bit. The range switch is three parallel devices of 80 fingers on the line.
 - The tail DAC is a 5 x 7 grid of 8-finger slots. Each unit is a pair of slots placed point-symmetrically through the centre slot, which holds the reference diode as its own diffusion island, so every bit shares the reference's centroid. A dummy row above and below and a dummy finger at each row end form the ring.
+- The varactor bias is a block of its own under the tail DAC, since no place beside the tail reference holds its 70 um filter capacitor. The capacitor sits right of the line, and the filter strips, the pfet mirror, the cascodes, the sink and the two small resistors left of it. Its replica is drawn apart and sits beside the tankp varactor in the varactor's row, between the vtune and vgate wires, in the varactor's orientation and finger length. vc and vraw reach it on met3 risers at the left, vgate rises beside them to the varactors' bias wire, and iref comes down from the tail's reference wire at the right.
+- The filter capacitor is nine 23.2 um units, three by three, in the schematic and the layout alike, because the kit's generator draws units of at most 30 um. The nine hold the same 9.85 pF as one 70 um square once their edges are counted. The ten filter strips are one generator cell, joined in series on met1 at alternate ends.
+- The pfet mirror is one row of 38 fingers of 2 um at L = 1 um under one gate bar. xm5's two fingers sit at the row's ends, and xm1's 20 and xm3's 14 fill the 17 shared drains between them in a pattern mirrored about the middle, with xm3 in the centre. One dummy beyond each end has its gate and both sides on xm5's drain, so it carries no current and LVS drops it.
 
 Tank rails
 ----------
@@ -238,7 +241,7 @@ The rails are met4 and met5 stacked and stitched with via4, 26 um wide (x from 4
 Extraction and bench CPU time
 -----------------------------
 
-Magic's extraction of the drawn core holds 934 MOSFET fingers and 277 parasitic capacitors. One run of the longest bench, codechange (two 230 ns transients), on that netlist at tt took 17 min 28 s on one core (``time signoff sim signoff/slitank.toml codechange --corner tt -j 1``), against 57 s for the schematic. At that ratio the whole configuration would need about 4.5 CPU-hours, and CI would pass 30 minutes on 8 cores. The core is therefore signed off on a finger-merged extraction of the same layout through its ``extracted`` key. ``make extracted`` runs ``signoff extract`` and ``tools/merge_fingers.py`` after the layout, which turns fingers with the same model, gate, body, length, finger width and drain-source net pair into one device with nf set and the junction areas and perimeters of each net summed. Every parasitic capacitor stays, and the 934 fingers become 62 devices. The same codechange run took 63 s, and a whole ``signoff run signoff/slitank.toml -j 6`` took 4 min 4 s. With the tuning and agreement benches, the vlow rail and the start clamp, the drawn core holds 954 fingers in 63 merged devices, and ``.ci/run`` in a fresh clone took 16 min 9 s on 8 cores, of which the main configuration's rows took 579 s and its faults 314 s (2026-12-25). Merged fingers share one mismatch draw, as the schematic's did, where separate fingers would have averaged it.
+Magic's extraction of the drawn core holds 934 MOSFET fingers and 277 parasitic capacitors. One run of the longest bench, codechange (two 230 ns transients), on that netlist at tt took 17 min 28 s on one core (``time signoff sim signoff/slitank.toml codechange --corner tt -j 1``), against 57 s for the schematic. At that ratio the whole configuration would need about 4.5 CPU-hours, and CI would pass 30 minutes on 8 cores. The core is therefore signed off on a finger-merged extraction of the same layout through its ``extracted`` key. ``make extracted`` runs ``signoff extract`` and ``tools/merge_fingers.py`` after the layout, which turns fingers with the same model, gate, body, length, finger width and drain-source net pair into one device with nf set and the junction areas and perimeters of each net summed. Every parasitic capacitor stays, and the 934 fingers become 62 devices. The same codechange run took 63 s, and a whole ``signoff run signoff/slitank.toml -j 6`` took 4 min 4 s. With the tuning and agreement benches, the vlow rail and the start clamp, the drawn core holds 954 fingers in 63 merged devices, and ``.ci/run`` in a fresh clone took 16 min 9 s on 8 cores, of which the main configuration's rows took 579 s and its faults 314 s (2026-12-25). Merged fingers share one mismatch draw, as the schematic's did, where separate fingers would have averaged it. With the varactor bias the drawn core holds 1033 fingers in 72 merged devices (``make extracted``).
 
 The core's own configuration (``signoff/slitank_core.toml``) keeps signoff's finger-level extraction, because its one bench is an .ac run. Its margin row and the main configuration's read the same condition on the two netlists: 3.08 on the finger-level extraction and 3.11 on the merged one, worst of 30 seeds at ss_hot, before vlow (``make test`` in a fresh clone, 2026-12-25). On the final core they read 2.95 and 3.00 in the last ``make test``.
 

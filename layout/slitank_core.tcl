@@ -1,5 +1,6 @@
 set layout_folder [file dirname [file normalize [info script]]]
-foreach block {slitank_bank slitank_varactor slitank_pair slitank_tail} {
+set blocks {slitank_bank slitank_varactor slitank_pair slitank_tail slitank_bias}
+foreach block $blocks {
     source [file join $layout_folder $block.tcl]
 }
 
@@ -8,6 +9,7 @@ set core_ports {vdd vss tankp tankn vtune iref range b0 b1 b2 b3 b4 t0 t1 t2 t3 
 set bus_nets {vss vdd vbias vlow}
 set bus_slots {vss 0 vdd 1 vbias 2 vlow 2}
 set bus_sides {vbias -1 vlow 1}
+set risers {iref vgate vc vraw}
 
 # rail strips either side of the centre line, um
 set rail_inner 4
@@ -34,21 +36,22 @@ proc core_label {name layer x0 y0 x1 y1 {port -1}} {
     }
 }
 
-# blocks, drawn by their own scripts
+# blocks, drawn by their own scripts, and the bias cell's replica
 set drawn {}
-foreach block {slitank_bank slitank_varactor slitank_pair slitank_tail} {
+foreach block $blocks {
     dict set drawn $block [draw_$block]
 }
+set replica [draw_slitank_bias_replica]
 
 load slitank_core -force
 box values 0 0 0 0
 
 # stacked top to bottom on the centre line, bank nearest the coil
-set instance_names {slitank_bank xbank slitank_varactor xvaractor slitank_pair xpair slitank_tail xtail}
+set instance_names {slitank_bank xbank slitank_varactor xvaractor slitank_pair xpair slitank_tail xtail slitank_bias xbias}
 set top 0.0
 set half_width 0.0
 set offsets {}
-foreach block {slitank_bank slitank_varactor slitank_pair slitank_tail} {
+foreach block $blocks {
     lassign [dict get $drawn $block bbox] x0 y0 x1 y1
     set origin [expr {$top - $y1}]
     getcell $block child 0 0 parent 0um [core_um $origin]
@@ -114,7 +117,7 @@ foreach sign {-1 1} {
 }
 
 # block pins out to the buses or the core edge; a port leaves by one side only
-foreach block {slitank_bank slitank_varactor slitank_pair slitank_tail} {
+foreach block $blocks {
     set origin [dict get $offsets $block]
     lassign [dict get $drawn $block bbox] bx0 by0 bx1 by1
     set labelled {}
@@ -122,7 +125,7 @@ foreach block {slitank_bank slitank_varactor slitank_pair slitank_tail} {
         lassign $pin net layer x0 y0 x1 y1
         set y0 [expr {$y0 + $origin}]
         set y1 [expr {$y1 + $origin}]
-        if {$net in {tankp tankn tail}} continue
+        if {$net in {tankp tankn tail vgate} || ($block eq "slitank_bias" && $net in $risers)} continue
         set sides {}
         if {abs($x0 - $bx0) < 0.01} { lappend sides -1 }
         if {abs($x1 - $bx1) < 0.01} { lappend sides 1 }
@@ -149,6 +152,67 @@ foreach block {slitank_bank slitank_varactor slitank_pair slitank_tail} {
             }
         }
     }
+}
+
+# replica beside the tankp varactor, between the vtune and vgate wires
+set varactor_origin [dict get $offsets slitank_varactor]
+set replica_x -62.5
+set replica_y [expr {$varactor_origin + 18.0}]
+box values 0 0 0 0
+getcell slitank_bias_replica child 0 0 parent [core_um $replica_x] [core_um $replica_y]
+identify xreplica
+set replica_pins {}
+foreach pin [dict get $replica pins] {
+    lassign $pin net layer x0 y0 x1 y1
+    dict set replica_pins $net [list [expr {$x0 + $replica_x}] [expr {$y0 + $replica_y}] \
+        [expr {$x1 + $replica_x}] [expr {$y1 + $replica_y}]]
+}
+lassign [dict get $replica_pins vss] x0 y0 x1 y1
+set outer [expr {-[dict get $bus_x vss]}]
+core_paint metal2 $outer $y0 $x0 $y1
+core_paint via2 [expr {$outer + 0.5}] $y0 [expr {$outer + $bus_width - 0.5}] $y1
+
+# risers from the bias cell's top edge: iref up to the tail's reference wire,
+# vc and vraw to the replica, vgate to the varactors' bias wire
+set bias_pins {}
+foreach pin [dict get $drawn slitank_bias pins] {
+    lassign $pin net layer x0 y0 x1 y1
+    if {$net in $risers} {
+        dict set bias_pins $net [expr {($x0 + $x1) / 2.0}]
+    }
+}
+set bias_top [expr {[dict get $offsets slitank_bias] + [lindex [dict get $drawn slitank_bias bbox] 3]}]
+foreach pin [dict get $drawn slitank_tail pins] {
+    lassign $pin net layer x0 y0 x1 y1
+    if {$net eq "iref"} {
+        set iref_y [expr {($y0 + $y1) / 2.0 + [dict get $offsets slitank_tail]}]
+    }
+}
+foreach pin [dict get $drawn slitank_varactor pins] {
+    lassign $pin net layer x0 y0 x1 y1
+    if {$net eq "vgate"} {
+        set gate_y0 [expr {$y0 + $varactor_origin}]
+        set gate_y1 [expr {$y1 + $varactor_origin}]
+        set gate_x $x0
+    }
+}
+set ends [dict create iref $iref_y vgate [expr {($gate_y0 + $gate_y1) / 2.0}]]
+foreach net {vc vraw} {
+    lassign [dict get $replica_pins $net] x0 y0 x1 y1
+    dict set ends $net [expr {($y0 + $y1) / 2.0}]
+    core_paint metal2 [expr {[dict get $bias_pins $net] - 0.3}] $y0 $x0 $y1
+}
+core_paint metal2 [expr {[dict get $bias_pins vgate] - 0.3}] $gate_y0 $gate_x $gate_y1
+foreach net $risers {
+    set x [dict get $bias_pins $net]
+    set y [dict get $ends $net]
+    core_paint metal3 [expr {$x - 0.3}] $bias_top [expr {$x + 0.3}] [expr {$y + 0.3}]
+    core_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    core_paint metal2 [expr {$x - 0.3}] [expr {$y - 0.19}] [expr {$x + 0.3}] [expr {$y + 0.19}]
+}
+foreach net {vgate vc} {
+    set x [dict get $bias_pins $net]
+    core_label $net metal3 [expr {$x - 0.3}] [expr {$bias_top + 2}] [expr {$x + 0.3}] [expr {$bias_top + 4}]
 }
 
 # supply and bias ports at the bottom of the left buses

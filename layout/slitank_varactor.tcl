@@ -155,7 +155,7 @@ proc draw_slitank_varactor {} {
         set name [lindex $shape 0]
         lappend pins [slitank_varactor_label {*}$shape [string match tank* $name]]
     }
-    foreach {name y0 y1} [list vtune 4.5 7.5 vbias 33.5 $top vss 0.0 1.5] {
+    foreach {name y0 y1} [list vtune 4.5 7.5 vgate 33.5 $top vss 0.0 1.5] {
         slitank_varactor_label $name met2 -$edge $y0 [expr {1.0 - $edge}] $y1 1
         lappend pins [list $name met2 -$edge $y0 $edge $y1]
     }

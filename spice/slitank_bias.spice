@@ -48,5 +48,7 @@ xrf6 rf6 rf7 vss sky130_fd_pr__res_high_po_0p35 l=50
 xrf7 rf7 rf8 vss sky130_fd_pr__res_high_po_0p35 l=50
 xrf8 rf8 rf9 vss sky130_fd_pr__res_high_po_0p35 l=50
 xrf9 rf9 vgate vss sky130_fd_pr__res_high_po_0p35 l=50
-xcf vgate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* nine 23.2 um units for the 70 um square, the largest unit the kit's generator draws
+* being 30 um; the same 9.85 pF with their edges counted
+xcf vgate vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 m=9 mf=9
 .ends slitank_bias

@@ -47,7 +47,7 @@ The figures below come from `make test` in a fresh clone on 2026-12-25, which ru
 
 The tuning rows take the worse of the full-scale and the calibrated tail at each corner. code_settle, calibration_reach, range_node and stress are the project's own rows, beyond the specification's. The phase-noise figure is a Leeson estimate from a small-signal .noise run and the tank's Q. The crossings of the specification's ranges (`make crossings`) meet every row but power, which reads 19.84 mW at ff with 1.98 V, -40 C and high R and C against the 19 mW the specification sets at typical. It stands in `signoff/pending`.
 
-The drawn core passes DRC (Magic and KLayout) and LVS, and its LEF is true of the layout, all in `signoff run signoff/slitank_core.toml`. It measures 252.5 x 238.8 um.
+The drawn core passes DRC (Magic and KLayout) and LVS, and its LEF is true of the layout, all in `signoff run signoff/slitank_core.toml`. It measures 252.5 x 324.8 um with the varactor bias.
 
 ![core layout](doc/slitank_core_layout.png)
 
