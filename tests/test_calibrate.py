@@ -116,6 +116,12 @@ def test_probe_names_follow_the_extraction(tmp_path):
     assert schematic.probe("xdut.xcore.xbank.n0p") == "xdut.xcore.xbank.n0p"
 
 
+def test_a_schematic_core_keeps_its_hierarchy(tmp_path):
+    schematic = bench_in(tmp_path, ".subckt slitank_varactor a\n.ends\n"
+                                   ".subckt slitank_core a\nxvaractor a slitank_varactor\n.ends\n")
+    assert schematic.probe("xdut.xcore.xvaractor.gatep") == "xdut.xcore.xvaractor.gatep"
+
+
 def test_bench_needs_the_signoff_variables():
     with pytest.raises(calibrate.BenchError, match="SIGNOFF_HEADER"):
         calibrate.Bench({})

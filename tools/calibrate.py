@@ -112,7 +112,9 @@ class Bench:
             raise BenchError(f"cannot read {self.netlist}: {error.strerror}") from None
         if not self.cells:
             raise BenchError(f"{self.netlist} defines no subcircuit")
-        self.extracted_core = "slitank_core" in self.cells
+        # a schematic netlist defines the core's blocks beside the core
+        self.extracted_core = ("slitank_core" in self.cells
+                               and not self.cells & {cell for cell, _ in LEVELS[:5]})
 
     def probe(self, path):
         """Node name of a net inside the core: flat in an extracted core (xbank_n0p)."""
