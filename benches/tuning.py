@@ -4,7 +4,8 @@
 Fits the model from its own block runs of the core (tools/modelfit.py), writes
 the parameters into $SIGNOFF_DIR, runs the model at vtune 0.2 and 1.6 V and
 prints fa_min_ghz, fa_max_ghz, fb_min_ghz, fb_max_ghz and one overlap_mhz for
-every adjacent code pair, for each tail setting. Run by signoff as a command bench.
+every adjacent code pair, for each tail setting, and the C-V centre (centre_v)
+of every band at its calibrated swing. Run by signoff as a command bench.
 """
 
 import sys
@@ -58,6 +59,10 @@ def measure_tuning(bench):
 
     runs = (cases(fit, tables, lambda table: calibrate.FULL_SCALE, "full")
             + cases(fit, tables, calibrated_code, "calibrated"))
+    print("# C-V centre at the calibrated swing, bank codes 0 to 31 of range a, then of range b")
+    for case in runs:
+        if case["label"] == "calibrated" and case["vtune"] == LOW_V:
+            print(f"centre_v = {modelfit.varactor_centre(case['parameters'], case['tail']):.4g}")
     (bench.folder / "parameters").mkdir(exist_ok=True)
     for case in runs[::2]:
         range_name, bank_code = case["band"]

@@ -283,6 +283,8 @@ The tuning bench runs the model over the 32 codes of each range at vtune 0.2 and
 
 The first run of the model rows at every corner (``signoff sim signoff/slitank.toml tuning agreement --corner ss_hot,ss_cold,ff_cold -j 3`` and the same at tt, extracted core) met every row but range_a_low, which read 2.4507 GHz at ff_cold against at most 2.45 GHz. That is range A's bottom at the calibrated code, where the smaller swing leaves less of the pair's and the varactor's capacitance on the tank than at full scale (2.4293 GHz). Range A's top at ss_hot had 4.2 % to spare (2.6564 GHz) and range B's top 1.8 % (3.2475 GHz), so range A alone sat too high. The range pair's MIMs went from 27 x 27 um to 27 x 29.5 um, lengthened downwards in the layout script, which adds about 65 fF to range A only. Range B's top moved by less than 0.3 %, because the off switch's capacitance in series keeps the MIMs out of range B. The rerun (``signoff sim signoff/slitank.toml tuning --corner ff_cold,ss_hot -j 2``, extracted core) read range A's bottom at 2.4153 GHz at ff_cold and its top at 2.603 GHz at ss_hot, and range B's top at 3.2402 GHz at ss_hot.
 
+The tuning bench also prints the model's C-V centre of every band at its calibrated swing (centre_v), v0 + v0_slope (A - aref) at the band's table swing A, which the project row varactor_centre holds within 0.45 to 0.65 V. With the bias cell on the schematic it read 0.5234 to 0.5299 V at tt and 0.4525 to 0.4600 V at ff_cold (``signoff sim signoff/slitank.toml tuning --corner tt`` and ``--corner ff_cold``, both ``--schematic``). The lowest is range B's code 19 at ff_cold, the first code after a calibrated-code step, where the swing is largest, and it keeps 2.5 mV to the row. The fast corner takes low R, which lowers vc and with it the centre.
+
 The first whole run of CI with the bank fault planted (bank MSB of 32 units) did not catch it. At ss_hot the doubled MSB put range A's code 31 at a full-scale swing of 0.4127 V, below the 0.45 V of the calibration, and ``tools/calibrate.py`` stopped the tuning bench there, so code_overlap had no figure at that corner instead of a failing one. A band that cannot reach 0.45 V has no lower code to offer, so the calibration now gives it full scale and prints a comment line that says so. The shortfall itself is held by a project row, calibration_reach, on the full-scale swing of bank codes 0 and 31 of each range in the tuning bench (at least 0.45 V). The design's lowest such swing is 0.531 V, at range A code 31 at ss_hot.
 
 Supply pushing

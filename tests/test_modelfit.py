@@ -192,3 +192,34 @@ def test_block_runs_without_the_compiled_model_fail(monkeypatch, tmp_path):
     monkeypatch.setattr(modelfit, "OSDI", tmp_path / "slitank.osdi")
     with pytest.raises(modelfit.calibrate.BenchError, match="slitank.osdi is missing"):
         modelfit.fit_from_block_runs(None)
+
+
+# C-V centre
+
+def centre_parameters():
+    parameters = {"v0": 0.6, "v0_slope": -0.5, "aref": 0.4}
+    parameters.update({f"amp{code}": 0.05 * code for code in range(1, 16)})
+    return parameters
+
+
+def test_centre_moves_with_the_swing_away_from_aref():
+    parameters = centre_parameters()
+    assert modelfit.varactor_centre(parameters, 8) == pytest.approx(0.6)
+    assert modelfit.varactor_centre(parameters, 10) == pytest.approx(0.55)
+    assert modelfit.varactor_centre(parameters, 6) == pytest.approx(0.65)
+
+
+def test_centre_of_a_rising_slope():
+    parameters = dict(centre_parameters(), v0_slope=0.5)
+    assert modelfit.varactor_centre(parameters, 10) == pytest.approx(0.65)
+
+
+def test_centre_needs_the_tail_code_and_the_fit():
+    with pytest.raises(modelfit.FitError, match="amp16"):
+        modelfit.varactor_centre(centre_parameters(), 16)
+    parameters = centre_parameters()
+    del parameters["v0_slope"]
+    with pytest.raises(modelfit.FitError, match="v0_slope"):
+        modelfit.varactor_centre(parameters, 8)
+    with pytest.raises(modelfit.FitError, match="not finite"):
+        modelfit.varactor_centre(dict(centre_parameters(), v0=float("nan")), 8)

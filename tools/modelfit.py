@@ -319,6 +319,18 @@ class CornerFit:
         return parameters
 
 
+def varactor_centre(parameters, tail_code):
+    """C-V centre that the model uses at the swing of tail_code, v0 + v0_slope (A - aref)."""
+    try:
+        amplitude = parameters[f"amp{tail_code}"]
+        centre = parameters["v0"] + parameters["v0_slope"] * (amplitude - parameters["aref"])
+    except KeyError as error:
+        raise FitError(f"the parameters hold no {error.args[0]}") from None
+    if not math.isfinite(centre):
+        raise FitError(f"the C-V centre at tail code {tail_code} is not finite")
+    return centre
+
+
 # one corner
 
 def end_tables(bench):
