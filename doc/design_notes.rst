@@ -52,17 +52,19 @@ The latch load first had 3 um latch pairs. A hand run of the buffer bench at tt 
 Noise estimate
 --------------
 
-The noise bench estimates range B's phase noise at bank code 0 and vtune 1.6 V with Leeson's formula in the form::
+The noise bench (``benches/noise.py``, a command bench) estimates the phase noise at 1 MHz at three points: range B at bank code 0, vtune 1.6 V and full-scale tail, and bank code 16 of each range at the hold voltage (0.55 V) and its calibrated tail code. Each point sums two terms in power, the tank's own Leeson estimate and the frequency noise of the varactor gates. Range B's totals print as pn_1mhz_dbc, the figure of the phase_noise row. Range A's total prints as a16_pn_1mhz_dbc, which no row judges, because the row is range B's.
+
+The tank's term uses Leeson's formula in the form::
 
     L(df) = 10 log10( in^2 / (g A)^2 * (1 + (f0 / (2 Q df))^2) )
 
 in^2 is the tank's input-referred noise current, g its loss, Q its quality factor and A the differential amplitude. A 15 ns transient from the kick gives A as the peak-to-peak swing of one tank node. An .ac run with the tail on gives f0, where the imaginary part of the tank admittance crosses zero, and a .noise run at f0 with the differential probe as its input gives in^2. An .ac run with the tail off gives g at f0 and Q from the slope of the susceptance.
 
-The core's poly resistors (the bank's and the range pair's off-state bias resistors, the varactor gate resistors, the vbias divider and the tail cell's buffer-bias resistor) take a conductance G_poly of the tank loss. The deck writes ngspice's listings of the deck and of the flattened netlist, and ``tools/poly_resistors.py`` picks every resistor inside an instance of a sky130_fd_pr__res_high_po cell below ``xdut.xcore``. It finds them by cell name, so the same deck serves the schematic and the flat extraction (17 resistors in either, ``--schematic`` at tt against the extracted run below), and a run in which it finds none stops with an ngspice error. G_poly is the fall of the tank's real admittance at f0, tail off, when the AC resistance of those resistors alone is set to 1e15 ohm. Their DC resistance is untouched, so the bias does not move. Their noise enters in^2 as 4kTG_poly, with T read from the resistors' own temperature in the simulator. Their own .noise sources are switched off first (``noisy`` = 0), so the noise is counted once whichever model set is loaded.
+The core's poly resistors (the bank's and the range pair's off-state bias resistors, the varactor gate resistors, the vbias divider, the tail cell's buffer-bias resistor and the bias cell's resistors) take a conductance G_poly of the tank loss. The bench first writes ngspice's listings of the deck and of the flattened netlist, and ``tools/poly_resistors.py`` picks every resistor inside an instance of a sky130_fd_pr__res_high_po cell below ``xdut.xcore``, with its two nodes. It finds them by cell name, so the same bench serves the schematic and the flat extraction (17 cells in either before the bias cell, 31 cells and 62 resistors in the schematic with it), and a run in which it finds none fails. G_poly is the fall of the tank's real admittance at f0, tail off, when the AC resistance of those resistors alone is set to 1e15 ohm. Their DC resistance is untouched, so the bias does not move. Their noise enters in^2 as 4kTG_poly, with T read from the resistors' own temperature in the simulator. Their own .noise sources are switched off first (``noisy`` = 0), so the noise is counted once whichever model set is loaded.
 
 An earlier form of this note held that ngspice gives res_high_po no thermal noise. That is true of a model set in which its resistance is a voltage-dependent expression. In the model set that signoff loads, each res_high_po is a head and a body resistor with a plain model card, and .noise gives both their thermal noise. The bench prints the noise that .noise gave them as a share of 4kTG_poly (poly_seen_pct), and it reads 99.96 to 100.09 % at the four corners. The figures before this change therefore already held the poly noise, and at tt the old deck read the same -122.65 dBc/Hz.
 
-The table gives the bench's figures (``signoff sim signoff/slitank.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 2``, extracted core). The last but one column is the estimate with the poly resistors' noise left out (pn_no_poly_dbc).
+The table gives the figures of the earlier plain deck, which ran range B at code 0 and vtune 1.6 V alone (``signoff sim signoff/slitank.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 2``, extracted core before the varactor bias cell). The last but one column is the estimate with the poly resistors' noise left out.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +115,83 @@ A copy of the deck at tt, run by hand with ngspice's per-device noise summary (e
 The buffer's 400 ohm loads are left out of G_poly. Their noise reaches the tank only through the input pair's gate-drain capacitance, and in the same hand run it is worth 0.85 uS at the tank (0.6 % of G_poly). Their power comes from the buffer's tail current and not from the tank, so opening their AC resistance would measure a change of the buffer's input conductance rather than their own loss.
 
 The estimate still takes every device's noise at the DC operating point, where each side of the pair conducts half the tail current, instead of the switched, cyclostationary noise of the running oscillator. It has no upconverted flicker noise (no 1/f^3 region), no tail noise mixed from 2f0 and no AM-to-PM conversion in the varactor, and it takes the tank's small-signal Q with the tail off. It compares corners and design changes. A phase-noise prediction needs a periodic noise analysis, which ngspice 45 does not offer.
+
+Varactor gates' frequency noise
+-------------------------------
+
+Every resistor on the varactor gates and in the bias cell reaches the gates below the coupling network's corner and moves the varactors' capacitance. Only the common mode of the two gates counts, because the two varactors sit in series across the tank. The bench takes .noise of v(gatecm), a noiseless behavioural source at (v(gatep) + v(gaten))/2, at 1 MHz with the tank probe as the input. The gain Kg from the gates' level to the frequency comes from two 25 ns transients from the operating point and the kick, with 50 nA into vgate one way and then the other, which moves vgate by about 26 mV through the filter. Kg is the change of frequency over the change of the gates' mean level, both read from 10 to 25 ns. The term is::
+
+    L_gate(1 MHz) = 20 log10( |Kg| vn / (sqrt(2) * 1 MHz) )
+
+The two runs share their settling, so their difference settles long before either run does. In hand runs of 300 ns at tt (a16, schematic) Kg read -115.8 MHz/V from 10 to 20 ns and -116.3 MHz/V from 280 to 300 ns. Kg is negative at the hold voltage, because a higher gate level inverts more of the varactor, and about +6 to +12 MHz/V at vtune 1.6 V, where the varactor is depleted. At 0.55 V it was 0.823 of the vtune gain in both ranges at tt (a16 -115.9 against 140.9 MHz/V, b16 -228.0 against 276.9 MHz/V, vtune gain from hand runs at 0.53 and 0.57 V, schematic).
+
+The poly resistors' share of vn is counted as in the tank's term. Their .noise sources are switched off, and each resistor k adds 4kT G_k H_k^2. H_k is the transfer of a test current across it to v(gatecm), from a one-point .ac at 1 MHz, and G_k is the fall of the admittance across it when its AC resistance alone goes to 1e15 ohm, at the temperature the simulator gives it. The bench prints the poly noise that .noise gave as a share of that sum (gate_poly_seen_pct), and the number of resistors whose own .noise contribution lies within 2% of theirs (gate_poly_matched). Both runs below read 100% and all 62 resistors.
+
+In the same run at tt, b16's vn of 10.94 nV/rtHz splits into 9.64 nV/rtHz from the two gate resistors, 2.22 nV/rtHz from the bias cell's filter and about 4.7 nV/rtHz from the devices. Most of the last is flicker noise of the tail's reference diode (3.5 nV/rtHz) and of the bias cell's sink (2.8 nV/rtHz), which the filter passes at 30 times down (per-device summary of a hand copy of the deck). vgate's own noise at the gates is therefore about 5.2 nV/rtHz at tt, against the 5 nV/rtHz that the bias cell is budgeted.
+
+The table gives the bench's figures (``signoff sim signoff/slitank.toml noise --corner tt`` and ``--corner ss_hot``, both ``--schematic``, because the bias cell is not drawn yet). The schematic runs without the drawn core's wiring, so its frequencies and gains sit above the extracted core's (range B's top reads 3.85 GHz at tt in the tuning bench on the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Corner
+     - Tail code
+     - Kg (MHz/V)
+     - vn (nV/rtHz)
+     - Tank (dBc/Hz)
+     - Gates (dBc/Hz)
+     - Total (dBc/Hz)
+   * - B, code 0, 1.6 V
+     - tt
+     - 15
+     - 12.2
+     - 11.30
+     - -120.70
+     - -140.22
+     - -120.65
+   * - B, code 16, 0.55 V
+     - tt
+     - 6
+     - -228.0
+     - 10.94
+     - -118.28
+     - -115.07
+     - -113.37
+   * - A, code 16, 0.55 V
+     - tt
+     - 9
+     - -115.9
+     - 10.95
+     - -120.86
+     - -120.94
+     - -117.89
+   * - B, code 0, 1.6 V
+     - ss_hot
+     - 15
+     - 6.1
+     - 12.33
+     - -119.99
+     - -145.44
+     - -119.98
+   * - B, code 16, 0.55 V
+     - ss_hot
+     - 7
+     - -192.2
+     - 11.87
+     - -117.63
+     - -115.84
+     - -113.64
+   * - A, code 16, 0.55 V
+     - ss_hot
+     - 11
+     - -94.8
+     - 11.89
+     - -120.64
+     - -121.97
+     - -118.25
+
+Range B at the hold voltage is the worst point, and there the gates' term is the larger one. It follows the local gain, so it falls only when the C-V step at the hold voltage is made flatter.
 
 Calibrated tail code
 --------------------

@@ -297,43 +297,49 @@ def test_leeson_needs_positive_figures():
 
 def test_noise_figures_of_a_bench_log():
     figures = datasheet_plots.noise_figures((CASES / "noise_run.log").read_text(), "log")
-    assert figures["f0"] == pytest.approx(3.384575e9)
-    assert figures["q"] == pytest.approx(11.0308)
+    assert figures["f0"] == pytest.approx(3.937103e9)
+    assert figures["q"] == pytest.approx(10.579)
     curve = dict(zip(datasheet_plots.DECADES,
                      datasheet_plots.leeson(datasheet_plots.DECADES,
                                             *(figures[name] for name in
-                                              datasheet_plots.NOISE_NAMES[:5]))))
-    assert curve[1e6] == pytest.approx(-122.65, abs=0.01)
-    assert curve[1e5] == pytest.approx(-102.65, abs=0.01)
+                                              datasheet_plots.LEESON_NAMES))))
+    assert curve[1e6] == pytest.approx(-120.70, abs=0.01)
+    assert curve[1e5] == pytest.approx(-100.70, abs=0.01)
+
+
+def test_noise_figures_take_range_b_code_0_and_not_the_hold_points():
+    figures = datasheet_plots.noise_figures((CASES / "noise_run.log").read_text(), "log")
+    assert figures["tank_swing_v"] == pytest.approx(2.3968)
+    assert figures["tank_pn"] == pytest.approx(-120.7)
 
 
 def test_a_doubled_swing_disagrees_with_the_bench():
     text = (CASES / "noise_run.log").read_text().replace(
-        "tank_swing_v = 2.2307400000e+00", "tank_swing_v = 4.4614800000e+00")
-    with pytest.raises(datasheet_plots.PlotError, match="the bench printed -122.65"):
+        "b0_tank_swing_v = 2.3968", "b0_tank_swing_v = 4.7936")
+    with pytest.raises(datasheet_plots.PlotError, match="the bench printed -120.70"):
         datasheet_plots.noise_figures(text, "log")
 
 
 def test_a_log_without_in2_fails():
     text = "\n".join(line for line in (CASES / "noise_run.log").read_text().splitlines()
-                     if not line.startswith("in2"))
-    with pytest.raises(datasheet_plots.PlotError, match="0 values of in2"):
+                     if not line.startswith("b0_in2"))
+    with pytest.raises(datasheet_plots.PlotError, match="0 values of b0_in2"):
         datasheet_plots.noise_figures(text, "log")
 
 
 def test_a_log_with_an_unreadable_in2_fails():
-    text = (CASES / "noise_run.log").read_text().replace("in2 = 4.8738732345e-22", "in2 = nan")
-    with pytest.raises(datasheet_plots.PlotError, match="0 values of in2"):
+    text = (CASES / "noise_run.log").read_text().replace("b0_in2 = 4.7619e-22", "b0_in2 = nan")
+    with pytest.raises(datasheet_plots.PlotError, match="0 values of b0_in2"):
         datasheet_plots.noise_figures(text, "log")
 
 
 def test_noise_table_of_the_bench_log():
     figures = datasheet_plots.noise_figures((CASES / "noise_run.log").read_text(), "log")
     lines = datasheet_plots.noise_table(figures).splitlines()
-    assert lines[0] == ("# f0 3.3846 GHz, tank loss 2061 uS, q 11.03, differential amplitude "
-                        "2.231 V, in^2 4.874e-22 A^2/Hz")
-    assert lines[1] == "# Leeson corner f0/(2q) 153.4 MHz"
-    assert lines[5] == "1e+06 -122.65"
+    assert lines[0] == ("# f0 3.9371 GHz, tank loss 1836 uS, q 10.58, differential amplitude "
+                        "2.397 V, in^2 4.762e-22 A^2/Hz")
+    assert lines[1] == "# Leeson corner f0/(2q) 186.1 MHz"
+    assert lines[5] == "1e+06 -120.70"
 
 
 def test_command_line_of_a_missing_log_fails(tmp_path, capsys):

@@ -173,3 +173,30 @@ def test_loss_and_noise_of_a_known_network(tmp_path):
     assert float(values["kelvin"]) == pytest.approx(358.15)
     assert float(values["poly_noise"]) == pytest.approx(4 * 1.380649e-23 * 358.15 * 1.5e-4,
                                                         rel=1e-4)
+
+
+# resistors with their nodes, for test currents across them
+
+def test_listed_resistors_carry_their_nodes():
+    deck = [poly_resistors.NUMBERED.sub("", line).strip().lower()
+            for line in SCHEMATIC_DECK.splitlines()]
+    flat = [poly_resistors.NUMBERED.sub("", line).strip().lower()
+            for line in SCHEMATIC_FLAT.splitlines()]
+    resistors, cells = poly_resistors.listed_resistors(deck, flat, "xdut.xcore")
+    assert cells == 2
+    assert resistors[1] == ("r.xdut.xcore.xvaractor.xrgp.x0.rbody",
+                            "xdut.xcore.xvaractor.xrgp.x0.rb", "xdut.xcore.xvaractor.gatep")
+    assert resistors[2][:2] == ("r.xdut.xcore.xvaractor.xrgn.x0.rhead", "xdut.xcore.vbias")
+    assert len(resistors) == 4
+
+
+def test_a_resistor_without_nodes_fails():
+    deck = [line.lower() for line in EXTRACTED_DECK.splitlines()]
+    flat = [poly_resistors.NUMBERED.sub("", line).strip().lower()
+            for line in EXTRACTED_FLAT.replace(
+                "r.xdut.xcore.x91.x0.rbody xdut.xcore.x91.x0.rb xdut.xcore.vbias m",
+                "r.xdut.xcore.x91.x0.rbody").splitlines()]
+    with pytest.raises(poly_resistors.ListingError, match="no two nodes"):
+        poly_resistors.listed_resistors(deck, flat, "xdut.xcore")
+    with pytest.raises(poly_resistors.ListingError, match="no sky130_fd_pr__res_high_po"):
+        poly_resistors.listed_resistors(deck, flat, "xdut.xnothing")

@@ -4,7 +4,7 @@
     python3 tools/datasheet_plots.py kvco doc/records/tuning_map.txt --table T --png P
     python3 tools/datasheet_plots.py startup RUN_FOLDER --table T --png P
     python3 tools/datasheet_plots.py swing LOG_A LOG_B --table T --png P
-    python3 tools/datasheet_plots.py noise RUN_LOG --table T --png P
+    python3 tools/datasheet_plots.py noise COMMAND_LOG --table T --png P
 
 Drawing needs matplotlib. Any input that cannot be read gives a message on
 stderr and a non-zero exit status.
@@ -33,7 +33,10 @@ STARTUP_BANDS = {"a": "code 31, vtune 0.2 V", "b": "code 0, vtune 1.6 V"}
 DECAY_PCT = -10
 OFFSETS = tuple(10 ** (4 + step / 10) for step in range(41))
 DECADES = (1e4, 1e5, 1e6, 1e7, 1e8)
-NOISE_NAMES = ("f0", "loss", "q", "tank_swing_v", "in2", "pn_1mhz_dbc")
+# the noise bench's figures of range B, code 0, vtune 1.6 V, by their names in its log
+NOISE_NAMES = {"f0": "b0_f0_hz", "loss": "b0_loss_s", "q": "b0_q",
+               "tank_swing_v": "b0_tank_swing_v", "in2": "b0_in2", "tank_pn": "b0_tank_pn_dbc"}
+LEESON_NAMES = ("f0", "loss", "q", "tank_swing_v", "in2")
 LEESON_TOLERANCE_DB = 0.02
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -237,16 +240,16 @@ def leeson(offsets, f0, loss, q, swing, in2):
 
 
 def noise_figures(text, source):
-    figures = {name: printed_once(text, name, source) for name in NOISE_NAMES}
-    at_1mhz, = leeson((1e6,), *(figures[name] for name in NOISE_NAMES[:5]))
-    if abs(at_1mhz - figures["pn_1mhz_dbc"]) > LEESON_TOLERANCE_DB:
+    figures = {key: printed_once(text, name, source) for key, name in NOISE_NAMES.items()}
+    at_1mhz, = leeson((1e6,), *(figures[name] for name in LEESON_NAMES))
+    if abs(at_1mhz - figures["tank_pn"]) > LEESON_TOLERANCE_DB:
         raise PlotError(f"{source}: the figures give {at_1mhz:.2f} dBc/Hz at 1 MHz, "
-                        f"the bench printed {figures['pn_1mhz_dbc']:.2f}")
+                        f"the bench printed {figures['tank_pn']:.2f}")
     return figures
 
 
 def noise_table(figures, offsets=DECADES):
-    values = leeson(offsets, *(figures[name] for name in NOISE_NAMES[:5]))
+    values = leeson(offsets, *(figures[name] for name in LEESON_NAMES))
     lines = [f"# f0 {figures['f0'] / 1e9:.4f} GHz, tank loss {figures['loss'] * 1e6:.0f} uS, "
              f"q {figures['q']:.2f}, differential amplitude {figures['tank_swing_v']:.3f} V, "
              f"in^2 {figures['in2']:.4g} A^2/Hz",
@@ -338,16 +341,16 @@ def draw_swing(swings, path):
 def draw_noise(figures, path):
     plot = pyplot()
     figure, axis = plot.subplots(figsize=(7, 4.2))
-    values = leeson(OFFSETS, *(figures[name] for name in NOISE_NAMES[:5]))
+    values = leeson(OFFSETS, *(figures[name] for name in LEESON_NAMES))
     axis.semilogx(OFFSETS, values, color="tab:red",
                   label=f"range B, code 0, vtune 1.6 V, f0 {figures['f0'] / 1e9:.3f} GHz")
-    axis.plot([1e6], [figures["pn_1mhz_dbc"]], "o", color="tab:red", markersize=4,
-              label=f"{figures['pn_1mhz_dbc']:.1f} dBc/Hz at 1 MHz")
+    axis.plot([1e6], [figures["tank_pn"]], "o", color="tab:red", markersize=4,
+              label=f"{figures['tank_pn']:.1f} dBc/Hz at 1 MHz")
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
-    return finish(figure, "Phase noise at tt, Leeson estimate without flicker noise",
+    return finish(figure, "Phase noise at tt, the tank's Leeson estimate without flicker noise",
                   "extracted core (finger-merged), .noise and tank q, "
                   "signoff sim signoff/slitank.toml noise --corner tt", path)
 
@@ -392,7 +395,7 @@ def main(argv=None):
     parser.add_argument("plot", choices=sorted(PLOTS))
     parser.add_argument("inputs", nargs="+",
                         help="kvco: the map's table; startup: the run folder; "
-                             "swing: the command logs of ranges A and B; noise: the run log")
+                             "swing: the command logs of ranges A and B; noise: its command log")
     parser.add_argument("--table", required=True, help="table of the figures to write")
     parser.add_argument("--png", help="picture to draw")
     arguments = parser.parse_args(argv)

@@ -8,7 +8,8 @@ reads the output of `listing d` (the deck before subcircuit expansion) and of
 poly_resistors to the flattened resistors inside every instance of a
 sky130_fd_pr__res_high_po cell below --under, and the vector poly_count to the
 number of those instances. Finding none, or a listing it cannot read, gives a
-message on stderr, no script and a non-zero exit status.
+message on stderr, no script and a non-zero exit status. listed_resistors()
+gives the same resistors with their two nodes, for test currents across them.
 """
 
 import argparse
@@ -86,19 +87,36 @@ def poly_instances(lines, under):
 
 
 def flat_resistors(lines, instances):
-    """Resistors of the flattened deck that lie inside each instance, by instance."""
-    names = [line.split()[0] for line in lines if line.startswith("r.")]
+    """(name, node, node) of the flattened deck's resistors inside each instance, by instance."""
+    resistors = []
+    for line in lines:
+        if line.startswith("r."):
+            fields = line.split()
+            if len(fields) < 3:
+                raise ListingError(f"no two nodes in '{line}'")
+            resistors.append(tuple(fields[:3]))
     devices = {}
     for instance in instances:
-        inside = [name for name in names if name.startswith(f"r.{instance}.")]
+        inside = [resistor for resistor in resistors
+                  if resistor[0].startswith(f"r.{instance}.")]
         if not inside:
             raise ListingError(f"the flattened deck holds no resistor inside {instance}")
         devices[instance] = inside
     return devices
 
 
+def listed_resistors(deck_lines, flat_lines, under):
+    """(name, node, node) of every resistor inside a kit poly cell below the instance path under."""
+    under = under.lower()
+    instances = poly_instances(deck_lines, under)
+    if not instances:
+        raise ListingError(f"no sky130_fd_pr__res_high_po cell below {under}")
+    devices = flat_resistors(flat_lines, instances)
+    return [resistor for inside in devices.values() for resistor in inside], len(devices)
+
+
 def script(devices):
-    names = [name for inside in devices.values() for name in inside]
+    names = [name for inside in devices.values() for name, _, _ in inside]
     return "\n".join(["*ng_script",
                       ".control",
                       f"set poly_resistors = ( {' '.join(names)} )",

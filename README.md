@@ -72,7 +72,7 @@ Codes are static CMOS levels. The coil's centre tap goes to vdd.
 |---|---|
 | `spice/` | one cell a file: slitank_pair, slitank_bank, slitank_varactor, slitank_tail, slitank_buffer, slitank_latch_load (the divider's input, a bench load), the levels slitank_core and slitank, and the coil model |
 | `layout/` | the core's Magic script, `slitank_core.tcl`, and one script a block that it sources |
-| `benches/` | ngspice testbenches, `circuit.spice` with the cells they include, `fixture.spice` with the sources, coil, rail resistance and divider load they share, `block_fixture.spice` and `rails.spice` for the block runs of the core, and the command benches `kvco.py`, `stress.py`, `tuning.py` and `agreement.py` |
+| `benches/` | ngspice testbenches, `circuit.spice` with the cells they include, `fixture.spice` with the sources, coil, rail resistance and divider load they share, `block_fixture.spice` and `rails.spice` for the block runs of the core, and the command benches `kvco.py`, `stress.py`, `tuning.py`, `agreement.py` and `noise.py` |
 | `model/` | the Verilog-A model, `slitank.va`, compiled by `make model` |
 | `tools/` | `measure.py` (frequency, gain, drift, amplitude and t90 from `wrdata` output), `calibrate.py` (the calibrated tail code of a band), `modelfit.py` (the model's parameters from block runs), `vcomodel.py` (the model's parameter files and runs), `poly_resistors.py` (the poly resistors' share of the tank loss), `merge_fingers.py` (the finger-merged extraction), `yield_record.py`, `layout_picture.py`, `tuning_map.py` (the model's tuning map) and `datasheet_plots.py` (the other datasheet plots) |
 | `tests/` | tests of the scripts, the planted faults in `tests/faults/`, and test inputs in `tests/cases/` |
