@@ -278,15 +278,16 @@ proc draw_slitank_bias {} {
     }
     set xrb [slitank_bias_finger $mirror 15]
     set xrc -48.0
+    set rc_length 6.3
     slitank_bias_device xrb sky130_fd_pr__res_high_po_0p35 {l 2.0 viagl 100 viagr 100} $xrb 12.0
-    slitank_bias_device xrc sky130_fd_pr__res_high_po_0p35 {l 5.8 viagl 100 viagr 100} $xrc 12.0
+    slitank_bias_device xrc sky130_fd_pr__res_high_po_0p35 [list l $rc_length viagl 100 viagr 100] $xrc 12.0
     slitank_bias_track $t1 $xmin [expr {$xrc + 0.88}] 0.6
     slitank_bias_track [dict get $tracks ns] [expr {[slitank_bias_node $sinkc 0] - 0.2}] [expr {[slitank_bias_node $sink 3] + 0.2}]
     slitank_bias_track [dict get $tracks nc] [expr {[slitank_bias_node $sinkc 1] - 0.2}] -44.3
     lappend pins [list vss m2 $xmin [expr {$t1 - 0.3}] [expr {$xmin + 0.5}] [expr {$t1 + 0.3}]]
 
     # resistor rings to vss, xrc's foot on vss, xrb from the mirror gate to nc
-    foreach {x l} [list $xrb 2.0 $xrc 5.8] {
+    foreach {x l} [list $xrb 2.0 $xrc $rc_length] {
         set side [expr {12.0 - $l / 2.0 + 0.08 - 2.7}]
         foreach s {-1 1} {
             set xs [expr {$x + $s * 0.74}]
@@ -294,7 +295,7 @@ proc draw_slitank_bias {} {
             slitank_bias_via via1 $xs $t1
         }
     }
-    lassign [slitank_bias_ends $xrc 12.0 5.8] vc_end vss_end
+    lassign [slitank_bias_ends $xrc 12.0 $rc_length] vc_end vss_end
     slitank_bias_via via1 $xrc $t1
     lassign [slitank_bias_ends $xrb 12.0 2.0] n1_end nc_end
     slitank_bias_paint m1 [expr {$xrb - 0.115}] [dict get $tracks nc] [expr {$xrb + 0.115}] $nc_end

@@ -31,8 +31,9 @@ xm5c vraw nc d5 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2
 * 0.5 uA/um, near threshold where the varactor's step is
 xrep vraw vraw vc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4
 
-* centre resistor: 80 uA through about 6 kohm puts vc near 0.48 V at tt
-xrc vc vss vss sky130_fd_pr__res_high_po_0p35 l=5.8
+* centre resistor: about 6.8 kohm puts the C-V centre midway in 0.45 to 0.65 V
+* over the corners, vc near 0.47 V at tt
+xrc vc vss vss sky130_fd_pr__res_high_po_0p35 l=6.3
 
 * filter: about 0.55 Mohm in ten strips into 9.8 pF, corner near 30 kHz, so the mirror
 * and resistor noise at 1 MHz is 30 times down and vgate's own noise stays near
