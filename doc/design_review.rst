@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by hand calculation only. A second reading of the plan raised two more cases (SR1, SR2). The layout and model plan was reviewed once the whole circuit ran on the schematic (DR10 to DR13), the stress bench raised one more case (SR3), the crossings one more (SR4), and the datasheet's Kvco curve one more (SR5). Each case below was worked through the plan, and each holds a fix and the bench or part that covers it. Where that part is not built yet, the case stands on the pending list (``signoff/pending``).
+The plan was reviewed against the specification before design work began, by hand calculation only. A second reading of the plan raised two more cases (SR1, SR2). The layout and model plan was reviewed once the whole circuit ran on the schematic (DR10 to DR13), the stress bench raised one more case (SR3), the crossings one more (SR4), the datasheet's Kvco curve one more (SR5), and the plan for the varactor bias and the band-select search nine more (DR14 to DR22), which were reviewed by hand calculation and against runs of the first drawn core at the hold voltage. Each case below was worked through the plan, and each holds a fix and the bench or part that covers it. Where that part is not built yet, the case stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,48 @@ The plan was reviewed against the specification before design work began, by han
      - medium
      - None in the oscillator, because every row is met and the curve depends on where the varactor gates sit (vbias). The datasheet gives Kvco against vtune at codes 0, 16 and 31 of each range and asks the PLL to hold vtune between about 0.3 and 1.0 V after band selection.
      - ``make plots`` (record ``doc/records/kvco_tt.txt``); kvco bench at every corner for the average.
+   * - DR14
+     - Range A at ss_hot, target 2.5 GHz. A search that keeps the highest bank code whose count reaches the target locks up to one whole bank step below the hold voltage, outside 0.35 to 0.75 V, because the varactor's travel from 0.35 to 0.55 V exceeds a bank step by only 0.5 count there (model of the first drawn core).
+     - high
+     - A bit is kept where the count reaches the target less about half a bank step (a module parameter), one synchronised enable gates both ends of the count window, and the search row runs at every corner's fit. Not built yet: it comes with the band-select logic.
+     - search bench at every corner (locked row bandsel_search), pending with the logic (``bandsel_logic`` and the bandsel rows in ``signoff/pending``).
+   * - DR15
+     - Range B code 16 at the hold voltage, calibrated tail, tt. With the gates on vbias the pushing read -57.6 / -83.4 MHz/V (A / B), of which -64.4 / -100.0 came from vbias on the gates. With vgate held, the rest (+7 / +17 MHz/V, mostly the off switch nodes on vbias) sits near the row's edge.
+     - medium
+     - The varactor gates sit on vgate from the bias cell (a replica of the varactor device on a centre resistor fed from the reference, its sink and direct leg cascoded, and here its replica leg too). Every pushing and drift figure is read 280 to 300 ns after a kick from the operating point. The terms were measured at tt with each held in turn (design notes, Supply pushing at the hold voltage). PUSHING_DR15
+     - pushing bench at every corner (project row pushing, within +/-20 MHz/V); the term record in the design notes.
+   * - DR16
+     - ff_cold, range A code 31 at vtune 0.2 V. Moving the C-V centre down raises range A's bottom, which had 1.47 % of margin on the model.
+     - medium
+     - Range A's bottom reads 2.4184 GHz at ff_cold with the bias cell (1.3 % of margin, tuning, extracted core). The bank unit grows and the fixed pair is cut so every range end keeps 2.5 % (project row range_margin). Not built yet: it comes with the range margins.
+     - tuning at every corner (range rows, met); range_margin, pending (``range_margin`` in ``signoff/pending``).
+   * - DR17
+     - The band-select search decides on the model at vtune 0.35 to 0.75 V, where the C-V step is steepest and the model has been compared with transistors only at 0.2, 0.9 and 1.6 V.
+     - medium
+     - A hold-agreement bench compares the model with transistors at code 16 of each range at 0.35, 0.55 and 0.75 V, calibrated tail, at every corner. Not built yet: it comes with the range margins.
+     - hold agreement at every corner (project row hold_agreement, at most 0.2 %), pending (``hold_agreement`` in ``signoff/pending``).
+   * - DR18
+     - Range B code 16 at the hold voltage, tt. The gate network's resistors reach the gates below the coupling corner, and at a local gain near 170 MHz/V the phase noise at 1 MHz would read about -107 dBc/Hz with an unfiltered bias cell.
+     - medium
+     - vgate is filtered by 10 res_high_po strips (about 0.55 Mohm) into a 9.85 pF MIM, with its corner near 30 kHz. The noise bench takes .noise of the gates' common mode times the gain from the gates' level. The gate resistors stay at 20 kohm for code_settle, and their noise is the floor. NOISE_DR18 The filter makes vgate settle in 34 to 58 us, so a search starts no earlier than 100 us after the supply. Startup and whole with vgate preset hold their figures (``make preset``).
+     - noise bench at every corner (stretch row phase_noise, range B at the hold voltage included); bias bench (project row vgate_settle); the preset record.
+   * - DR19
+     - tt, range B, target 3.125 GHz. A search that counts at full scale while the PLL runs the band at its calibrated tail counts at least 1.15 % low and ends several codes away, down to a band with no lock at all.
+     - high
+     - An amplitude detector and a comparator clocked by the reference clock give ampok, and the search counts each trial band at the lowest tail code where ampok is high. Not built yet: it comes with the amplitude detector and the band-select logic.
+     - threshold bench (project row amp_threshold) and the search bench, pending (``amp_detector`` and ``bandsel_logic`` in ``signoff/pending``).
+   * - DR20
+     - The pushing bench ran at the corner's supply and 0.1 V towards 1.8 V, which is 1.8 V twice at tt. Recalibrating the tail at the second supply would also read a code step as pushing.
+     - medium
+     - The second supply is 0.1 V inside the specification's range (1.9 V at tt, 1.72 V at the ss corners, 1.88 V at ff_cold), and the calibrated code is found once at the corner's own supply and held for both runs.
+     - pushing bench at every corner (project row pushing).
+   * - DR21
+     - Range B's top at ss_hot needs about 0.027 pF less and range A's bottom at ff_cold about 0.057 pF more, so a bank unit 10 % larger with the fixed pair cut leaves range A's bottom near 1.8 % of margin.
+     - medium
+     - A bank unit about 15 % larger and a fixed-pair cut of about 0.055 pF at ss_hot, solved for range B's top and both ends of range A together. Not built yet: it comes with the range margins.
+     - tuning at every corner (range rows, met today; range_margin pending).
+   * - DR22
+     - ``make drift`` ran the whole bench from the supply ramp for 40 ns at vtune 0.9 V, so with the slow vgate it would read a decaying kick instead of the bias cell's tracking.
+     - low
+     - ``make drift`` runs the pushing bench's method (operating point, kick, read 280 to 300 ns, hold voltage, calibrated tail held) over supply and temperature at tt.
+     - the drift record ``doc/records/drift_tt.txt``, naming its run.
