@@ -116,6 +116,16 @@ def test_probe_names_follow_the_extraction(tmp_path):
     assert schematic.probe("xdut.xcore.xbank.n0p") == "xdut.xcore.xbank.n0p"
 
 
+def test_a_schematic_core_keeps_hierarchical_probes(tmp_path):
+    schematic = bench_in(tmp_path, ".subckt slitank_core a\n.ends\n"
+                                   ".subckt slitank_pair a\n.ends\n")
+    assert not schematic.extracted_core
+    assert schematic.probe("xdut.xcore.xvaractor.gatep") == "xdut.xcore.xvaractor.gatep"
+    drawn = bench_in(tmp_path, ".subckt slitank_core a\n.ends\n.subckt slitank_buffer a\n.ends\n")
+    assert drawn.extracted_core
+    assert drawn.probe("xdut.xcore.xvaractor.gatep") == "xdut.xcore.xvaractor_gatep"
+
+
 def test_bench_needs_the_signoff_variables():
     with pytest.raises(calibrate.BenchError, match="SIGNOFF_HEADER"):
         calibrate.Bench({})

@@ -111,7 +111,8 @@ class Bench:
             raise BenchError(f"cannot read {self.netlist}: {error.strerror}") from None
         if not self.cells:
             raise BenchError(f"{self.netlist} defines no subcircuit")
-        self.extracted_core = "slitank_core" in self.cells
+        # the schematic defines slitank_core too, so a leaf cell tells the two apart
+        self.extracted_core = "slitank_core" in self.cells and "slitank_pair" not in self.cells
 
     def probe(self, path):
         """Node name of a net inside the core: flat in an extracted core (xbank_n0p)."""
