@@ -108,6 +108,25 @@ def test_deck_takes_only_the_levels_the_netlist_lacks(tmp_path):
     assert ".param vt=0.9" in deck and "wrdata run.txt v(tankp)" in deck
 
 
+def test_a_bench_at_another_supply_and_temperature_overrides_the_header(tmp_path):
+    bench = bench_in(tmp_path, ".subckt slitank_core a\n.ends\n")
+    moved = bench.at(1.9, -40)
+    lines = moved.deck("run", {"vt": 0.55}, 300e-9, ["tankp"], start=280e-9).splitlines()
+    header = lines.index(f".include {tmp_path / 'header.spice'}")
+    assert lines[header + 1:header + 4] == [".param vdd=1.9", ".temp -40",
+                                            f".include {tmp_path / 'cells.spice'}"]
+    assert "tran 2p 3e-07 2.8e-07 2p" in lines
+    plain = bench.deck("run", {"vt": 0.55}, 15e-9, ["tankp"])
+    assert ".param vdd" not in plain and ".temp" not in plain and "tran 2p 1.5e-08 0 2p" in plain
+    assert ".temp" not in bench.at(1.7).deck("run", {}, 15e-9, ["tankp"])
+
+
+@pytest.mark.parametrize("vdd, temperature", [(0, None), (2.5, None), (None, -80), (None, 200)])
+def test_a_bench_refuses_a_supply_or_temperature_out_of_reason(tmp_path, vdd, temperature):
+    with pytest.raises(calibrate.BenchError, match="lies outside"):
+        bench_in(tmp_path, ".subckt slitank_core a\n.ends\n").at(vdd, temperature)
+
+
 def test_probe_names_follow_the_extraction(tmp_path):
     drawn = bench_in(tmp_path, ".subckt slitank_core a\n.ends\n")
     assert drawn.probe("xdut.xcore.xbank.n0p") == "xdut.xcore.xbank_n0p"
@@ -153,6 +172,25 @@ def test_failed_simulation_fails(tmp_path, monkeypatch, script, message):
     bench = bench_in(tmp_path, ".subckt slitank_core a\n.ends\n")
     with pytest.raises(calibrate.BenchError, match=message):
         bench.run("run", {"vt": 0.9})
+
+
+@pytest.mark.parametrize("printed, message", [("27.000000", "did not run at 85 C"),
+                                               ("85.000000", None)])
+def test_a_run_at_another_temperature_is_checked(tmp_path, monkeypatch, printed, message):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text(
+        "#!/bin/sh\n"
+        f"echo 'Doing analysis at TEMP = {printed} and TNOM = 27.000000'\n"
+        "printf ' time v(tankp)\\n 0 1.8\\n' > run.txt\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
+    bench = bench_in(tmp_path, ".subckt slitank_core a\n.ends\n").at(temperature=85)
+    if message:
+        with pytest.raises(calibrate.BenchError, match=message):
+            bench.run("run", {"vt": 0.9})
+    else:
+        assert bench.run("run", {"vt": 0.9}).read_text().startswith(" time")
 
 
 # swing

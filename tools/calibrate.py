@@ -15,6 +15,7 @@ non-zero exit status.
 """
 
 import argparse
+import copy
 import os
 import re
 import subprocess
@@ -114,6 +115,8 @@ class Bench:
             raise BenchError(f"{self.netlist} defines no subcircuit")
         # the schematic defines slitank_core too, so a leaf cell tells the two apart
         self.extracted_core = "slitank_core" in self.cells and "slitank_pair" not in self.cells
+        self.supply = None
+        self.temperature = None
 
     def probe(self, path):
         """Node name of a net inside the core: flat in an extracted core (xbank_n0p)."""
@@ -122,15 +125,34 @@ class Bench:
             return "xdut.xcore." + inner.replace(".", "_")
         return path
 
+    def at(self, vdd=None, temperature=None):
+        """A copy whose decks run at another supply or temperature than the corner's."""
+        if vdd is not None and not 0 < vdd < 2.5:
+            raise BenchError(f"supply {vdd:g} V lies outside 0 to 2.5 V")
+        if temperature is not None and not -60 <= temperature <= 175:
+            raise BenchError(f"temperature {temperature:g} C lies outside -60 to 175 C")
+        other = copy.copy(self)
+        if vdd is not None:
+            other.supply = float(vdd)
+        if temperature is not None:
+            other.temperature = float(temperature)
+        return other
+
     def includes(self, fixture="fixture.spice"):
         """Include lines for the kit, the netlist, the spice/ levels it lacks and a fixture."""
-        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines = [f".include {self.header}"]
+        # the header sets vdd and .temp, and ngspice keeps the last of each
+        if self.supply is not None:
+            lines.append(f".param vdd={self.supply:g}")
+        if self.temperature is not None:
+            lines.append(f".temp {self.temperature:g}")
+        lines.append(f".include {self.netlist}")
         lines += [f".include {ROOT / 'spice' / file}"
                   for cell, file in LEVELS if cell not in self.cells]
         lines.append(f".include {ROOT / 'benches' / fixture}")
         return lines
 
-    def deck(self, name, parameters, stop, nodes):
+    def deck(self, name, parameters, stop, nodes, start=0):
         lines = [f"{name}: slitank in the bench fixture"] + self.includes()
         lines.append(".param ramp=0 kick=20m tkick=0.2n")
         lines.append(".param " + " ".join(f"{key}={value}" for key, value in parameters.items()))
@@ -139,7 +161,7 @@ class Bench:
                   "set wr_singlescale",
                   "set wr_vecnames",
                   f"save {vectors}",
-                  f"tran 2p {stop:g} 0 2p",
+                  f"tran 2p {stop:g} {start:g} 2p",
                   f"wrdata {name}.txt {vectors}",
                   "quit",
                   ".endc",
@@ -168,11 +190,15 @@ class Bench:
             raise BenchError(f"{name}: ngspice failed ({errors[0] if errors else 'exit status ' + str(result.returncode)})")
         return printed
 
-    def run(self, name, parameters, stop=15e-9, nodes=("tankp", "tankn")):
-        """Run one transient and return the path of its wrdata file."""
+    def run(self, name, parameters, stop=15e-9, nodes=("tankp", "tankn"), start=0):
+        """Run one transient, kept from start, and return the path of its wrdata file."""
         output = self.folder / f"{name}.txt"
         output.unlink(missing_ok=True)
-        self.run_deck(name, self.deck(name, parameters, stop, nodes))
+        printed = self.run_deck(name, self.deck(name, parameters, stop, nodes, start))
+        if self.temperature is not None:
+            found = re.search(r"analysis at TEMP = ([-+0-9.eE]+)", printed)
+            if not found or abs(float(found.group(1)) - self.temperature) > 1e-6:
+                raise BenchError(f"{name}: ngspice did not run at {self.temperature:g} C")
         if not output.exists() or output.stat().st_size == 0:
             raise BenchError(f"{name}: ngspice wrote no waveform")
         return output
