@@ -1,11 +1,9 @@
-* slitank_bank: range-select pair, 5-bit binary bank, fixed mim pair and bias divider
+* slitank_bank: range-select pair, 5-bit binary bank, fixed mim pair and vlow divider
 
 .subckt slitank_bank tankp tankn range b0 b1 b2 b3 b4 vbias vlow vdd vss
 
-* vbias and vlow divider, 0.7 and 0.025 of vdd
-* 10 kohm total, 180 uA at 1.8 V: after a code change it charges every
-* switched-off node back to vbias, and its droop also moves the varactor
-xrtop vdd vbias vss sky130_fd_pr__res_high_po_0p35 l=2.17
+* vlow divider below vbias, which the bias cell's follower drives: 0.036 of vbias,
+* about 170 uA at tt, the follower's load, which sets its gate-source voltage
 xrbot vbias vlow vss sky130_fd_pr__res_high_po_0p35 l=5.535
 * the pull-downs and the inverters' nmos sit on vlow, because an on switch's
 * channel swings up to 17 mV either side of its pull-down's source, and from vss

@@ -1,7 +1,9 @@
 * slitank_bias: varactor gate bias, a replica of the varactor device on a centre
-* resistor fed from the reference, so the C-V step sits at a fixed tune voltage
+* resistor fed from the reference, so the C-V step sits at a fixed tune voltage;
+* and vbias, the off switch nodes' bias, from a native follower whose gate the
+* reference sets, so neither follows the supply
 
-.subckt slitank_bias vgate iref vdd vss
+.subckt slitank_bias vgate vbias iref vdd vss
 * sink: a copy of the reference diode (3 fingers, 100 uA), its gate on iref; kept
 * small because the tail DAC needs iref settled within 4 ns of the ramp
 xsink ns iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 nf=3
@@ -52,4 +54,21 @@ xrf9 rf9 vgate vss sky130_fd_pr__res_high_po_0p35 l=50
 * nine 23.2 um units for the 70 um square, the largest unit the kit's generator draws
 * being 30 um; the same 9.85 pF with their edges counted
 xcf vgate vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 m=9 mf=9
+
+* vbias: the reference's mirror into a native replica diode on a resistor sets the
+* follower's gate, and the follower, at the replica's current density, puts vbias
+* near the resistor's top; 1/gm of the follower, a few hundred ohm, holds vbias
+* through a code change as the old 4.2 kohm divider tap did
+* vbias leg: 6 fingers of 4 um at L = 2 um, about 21 uA; no cascode, since vbg
+* sits 0.37 V under the supply at ss_hot and 1.62 V, and L = 2 um instead keeps
+* its output conductance low
+xm6 vbg n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6
+* replica of the follower: native 3.3 V nfet, whose threshold near 0 V leaves the
+* gate under the supply; 0.5 um is the length its models cover at 10 um fingers
+xrepb vbg vbg xg vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 nf=1
+* about 48 kohm: 21 uA puts vbias near 1.25 V at ss_hot and 1.0 V at ff_cold
+xrg xg vss vss sky130_fd_pr__res_high_po_0p35 l=48
+* follower: three replica fingers, about 4 uA/um into the vlow divider's 130 to
+* 170 uA, the replica's density within a factor of two
+xfol vdd vbg vbias vss sky130_fd_pr__nfet_03v3_nvt w=30 l=0.5 nf=3
 .ends slitank_bias

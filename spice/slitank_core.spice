@@ -4,6 +4,6 @@
 xpair tankp tankn tail vss slitank_pair
 xbank tankp tankn range b0 b1 b2 b3 b4 vbias vlow vdd vss slitank_bank
 xvaractor tankp tankn vtune vgate vss slitank_varactor
-xbias vgate iref vdd vss slitank_bias
+xbias vgate vbias iref vdd vss slitank_bias
 xtail tail nbias iref t0 t1 t2 t3 vbias vlow vdd vss slitank_tail
 .ends slitank_core
