@@ -10,12 +10,12 @@ rsupply supply vdd 0.2
 iref vdd iref 100u
 rref vdd iref 1meg
 
-* vbias and vlow stand in for the bank's divider, with its source resistance
-* (3 k over 7 k at vbias, 250 ohm at vlow) and its 0.8 pF taps
-vbiassrc biassrc 0 {0.7*vdd}
-rbias biassrc vbias 2.1k
+* vbias and vlow stand in for the bias cell's follower (about 1.1 V from a few
+* hundred ohm) and the vlow divider below it, with their 0.8 pF taps
+vbiassrc biassrc 0 1.1
+rbias biassrc vbias 300
 cbias vbias 0 0.8p
-vlowsrc lowsrc 0 {0.025*vdd}
+vlowsrc lowsrc 0 0.04
 rlow lowsrc vlow 244
 clow vlow 0 0.8p
 
