@@ -298,7 +298,7 @@ The extracted core then reads 1.941 V, with the bank switches highest (table abo
 Layout
 ------
 
-The core is one Magic cell drawn by ``layout/slitank_core.tcl``, which sources one script a block (bank, varactor, pair, tail DAC, varactor bias), places the blocks in a column on the tank's centre line and draws the rails, the side buses and the ports. Each block script draws its devices with the kit's generators, wires them itself and hands back its bounding box and pin shapes. From the top edge, where the coil connects, the column holds the bank, the varactor, the pair, the tail DAC and the varactor bias. The core is 252.5 x 324.8 um (82009 um2, signoff's lvs figure in ``signoff run signoff/slitank_core.toml``). It was 252.5 x 238.8 um before the bias cell was drawn.
+The core is one Magic cell drawn by ``layout/slitank_core.tcl``, which sources one script a block (bank, varactor, pair, tail DAC, varactor bias), places the blocks in a column on the tank's centre line and draws the rails, the side buses and the ports. Each block script draws its devices with the kit's generators, wires them itself and hands back its bounding box and pin shapes. From the top edge, where the coil connects, the column holds the bank, the varactor, the pair, the tail DAC and the varactor bias. The core is 252.5 x 324.8 um (82009 um2, signoff's lvs figure in ``signoff run signoff/slitank_core.toml``). It was 252.5 x 238.8 um before the bias cell was drawn, and the vbias follower left it unchanged, because it fills room that the bias cell already had.
 
 The floorplan departs from the plan in these points, each for the reason given.
 
@@ -310,6 +310,8 @@ The floorplan departs from the plan in these points, each for the reason given.
 - The tail DAC is a 5 x 7 grid of 8-finger slots. Each unit is a pair of slots placed point-symmetrically through the centre slot, which holds the reference diode as its own diffusion island, so every bit shares the reference's centroid. A dummy row above and below and a dummy finger at each row end form the ring.
 - The varactor bias is a block of its own under the tail DAC, since no place beside the tail reference holds its 70 um filter capacitor. The capacitor sits right of the line, and the filter strips, the pfet mirror, the cascodes, the sink and the two small resistors left of it. Its replica is drawn apart and sits beside the tankp varactor in the varactor's row, between the vtune and vgate wires, in the varactor's orientation and finger length. vc and vraw reach it on met3 risers at the left, vgate rises beside them to the varactors' bias wire, and iref comes down from the tail's reference wire at the right.
 - The filter capacitor is nine 23.2 um units, three by three, in the schematic and the layout alike, because the kit's generator draws units of at most 30 um. The nine hold the same 9.85 pF as one 70 um square once their edges are counted. The ten filter strips are one generator cell, joined in series on met1 at alternate ends.
+- The vbias follower fills room that the bias cell had left of the filter strips and under the sink row. Its leg xm6 stands in the mirror's row just right of the mirror, with its gate contacts level with the mirror's, so that n1 crosses on one met2 track. The native replica xrepb and the follower xfol stand side by side under the leg, in the same orientation with the same 10 um fingers, and share one thick-oxide region that is more than 6 um from any thin-oxide diffusion or tap. The gate resistor xrg is one 48 um strip laid flat under the sink row. It is not split, because the kit's model gives every strip its own contact resistance, and two strips in series would extract about 0.6 kohm (1.1 %) above the schematic. vbias leaves on a met2 track at the cell's left edge for the core's vbias line, which the bank and the tail DAC share.
+- The bank no longer holds the divider's top resistor. Its vbias tap stays at the top of xrbot, with the 0.8 pF MIM and the vbias line, and its vdd track still crosses the bank to the start capacitor and to the vdd buses on both sides.
 - The pfet mirror is one row of 38 fingers of 2 um at L = 1 um under one gate bar. xm5's two fingers sit at the row's ends, and xm1's 20 and xm3's 14 fill the 17 shared drains between them in a pattern mirrored about the middle, with xm3 in the centre. One dummy beyond each end has its gate and both sides on xm5's drain, so it carries no current and LVS drops it.
 
 Tank rails
@@ -320,7 +322,7 @@ The rails are met4 and met5 stacked and stitched with via4, 26 um wide (x from 4
 Extraction and bench CPU time
 -----------------------------
 
-Magic's extraction of the drawn core holds 934 MOSFET fingers and 277 parasitic capacitors. One run of the longest bench, codechange (two 230 ns transients), on that netlist at tt took 17 min 28 s on one core (``time signoff sim signoff/slitank.toml codechange --corner tt -j 1``), against 57 s for the schematic. At that ratio the whole configuration would need about 4.5 CPU-hours, and CI would pass 30 minutes on 8 cores. The core is therefore signed off on a finger-merged extraction of the same layout through its ``extracted`` key. ``make extracted`` runs ``signoff extract`` and ``tools/merge_fingers.py`` after the layout, which turns fingers with the same model, gate, body, length, finger width and drain-source net pair into one device with nf set and the junction areas and perimeters of each net summed. Every parasitic capacitor stays, and the 934 fingers become 62 devices. The same codechange run took 63 s, and a whole ``signoff run signoff/slitank.toml -j 6`` took 4 min 4 s. With the tuning and agreement benches, the vlow rail and the start clamp, the drawn core holds 954 fingers in 63 merged devices, and ``.ci/run`` in a fresh clone took 16 min 9 s on 8 cores, of which the main configuration's rows took 579 s and its faults 314 s (2026-12-25). Merged fingers share one mismatch draw, as the schematic's did, where separate fingers would have averaged it. With the varactor bias the drawn core holds 1033 fingers in 72 merged devices (``make extracted``).
+Magic's extraction of the drawn core holds 934 MOSFET fingers and 277 parasitic capacitors. One run of the longest bench, codechange (two 230 ns transients), on that netlist at tt took 17 min 28 s on one core (``time signoff sim signoff/slitank.toml codechange --corner tt -j 1``), against 57 s for the schematic. At that ratio the whole configuration would need about 4.5 CPU-hours, and CI would pass 30 minutes on 8 cores. The core is therefore signed off on a finger-merged extraction of the same layout through its ``extracted`` key. ``make extracted`` runs ``signoff extract`` and ``tools/merge_fingers.py`` after the layout, which turns fingers with the same model, gate, body, length, finger width and drain-source net pair into one device with nf set and the junction areas and perimeters of each net summed. Every parasitic capacitor stays, and the 934 fingers become 62 devices. The same codechange run took 63 s, and a whole ``signoff run signoff/slitank.toml -j 6`` took 4 min 4 s. With the tuning and agreement benches, the vlow rail and the start clamp, the drawn core holds 954 fingers in 63 merged devices, and ``.ci/run`` in a fresh clone took 16 min 9 s on 8 cores, of which the main configuration's rows took 579 s and its faults 314 s (2026-12-25). Merged fingers share one mismatch draw, as the schematic's did, where separate fingers would have averaged it. With the varactor bias the drawn core holds 1033 fingers in 72 merged devices, and with the vbias follower 1043 fingers in 75 (``make extracted``).
 
 The core's own configuration (``signoff/slitank_core.toml``) keeps signoff's finger-level extraction, because its one bench is an .ac run. Its margin row and the main configuration's read the same condition on the two netlists: 3.08 on the finger-level extraction and 3.11 on the merged one, worst of 30 seeds at ss_hot, before vlow (``make test`` in a fresh clone, 2026-12-25). On the final core they read 2.95 and 3.00 in the last ``make test``.
 

@@ -488,10 +488,8 @@ proc draw_slitank_bank {} {
             [expr {-$s * 24.0}] [expr {$ybar + 0.7}]
     }
 
-    # vbias and vlow divider
+    # vlow divider from vbias, and the vbias capacitor
     set udiv [expr {$upd + 0.2}]
-    slitank_bank_device xrtop sky130_fd_pr__res_high_po_0p35 {l 2.17 viagl 100} \
-        [expr {-$udiv}] [expr {$yf + 15.5}]
     slitank_bank_device xrbot sky130_fd_pr__res_high_po_0p35 {l 5.535 viagl 100} \
         [expr {-$udiv}] [expr {$yf + 5.0}]
     set ucb [expr {$udiv + 1.005 + 1.0 + 10.93}]
@@ -500,22 +498,19 @@ proc draw_slitank_bank {} {
     set xdiv [expr {-$udiv}]
     set xring [expr {-$udiv - 0.74}]
 
-    # divider taps
+    # vbias in at the divider's top, vdd across the bank, vss at its ring
     slitank_bank_paint m1 [expr {$xdiv - 0.125}] [expr {$yf + 9.5}] \
-        [expr {$xdiv + 0.125}] [expr {$yf + 12.4}]
+        [expr {$xdiv + 0.125}] [expr {$yf + 11.4}]
     slitank_bank_via via1 $xdiv [expr {$yf + 11.2}]
     slitank_bank_paint m2 [expr {-$uleft}] [expr {$yf + 10.7}] \
         [expr {$xdiv + 0.13}] [expr {$yf + 11.7}]
     slitank_bank_via via2 [expr {-$uvbias}] [expr {$yf + 11.2}] 1.0 0.6
-    slitank_bank_paint m1 [expr {$xdiv - 0.125}] [expr {$yf + 18.6}] \
-        [expr {$xdiv + 0.125}] [expr {$yf + 20.5}]
-    slitank_bank_via via1 $xdiv [expr {$yf + 20.0}]
     slitank_bank_paint m2 [expr {-$uleft}] [expr {$yf + 19.5}] \
         $uright [expr {$yf + 20.5}]
     slitank_bank_via via1 $xdiv [expr {$yf + 1.1}]
     slitank_bank_via via1 $xring [expr {$yf + 1.1}]
     slitank_bank_paint m1 [expr {$xring - 0.085}] [expr {$yf + 1.0}] \
-        [expr {$xring + 0.085}] [expr {$yf + 16.0}]
+        [expr {$xring + 0.085}] [expr {$yf + 10.0}]
     slitank_bank_paint m2 [expr {-$uleft}] [expr {$yf + 0.6}] \
         [expr {$xring + 0.13}] [expr {$yf + 1.6}]
     slitank_bank_via via2 [expr {-$uvss}] [expr {$yf + 1.1}] 1.0 0.6

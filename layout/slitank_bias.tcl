@@ -61,7 +61,7 @@ proc slitank_bias_label {name layer x0 y0 x1 y1 {port 0}} {
 }
 
 # one generator cell per parameter set, placed by its centre
-proc slitank_bias_device {name type params x y} {
+proc slitank_bias_device {name type params x y {orient 0}} {
     global slitank_bias_cells
     set key "$type $params"
     if {![info exists slitank_bias_cells($key)] || \
@@ -73,7 +73,7 @@ proc slitank_bias_device {name type params x y} {
         delete
     }
     select clear
-    getcell $slitank_bias_cells($key) child 0 0 parent \
+    getcell $slitank_bias_cells($key) $orient child 0 0 parent \
         [slitank_bias_snap $x]um [slitank_bias_snap $y]um
     identify $name
     select clear
@@ -84,10 +84,10 @@ proc slitank_bias_device {name type params x y} {
 proc slitank_bias_mos {name type w l nf x y} {
     slitank_bias_device $name sky130_fd_pr__$type \
         [list w $w l $l nf $nf botc 0 viagl 100 viagr 100] $x $y
-    if {[string match p* $type]} {
-        set shift 0.18; set pad 0.205; set ring 0.74; set side 0.63
-    } else {
-        set shift 0.155; set pad 0.16; set ring 0.715; set side 0.605
+    switch -glob $type {
+        pfet* {set shift 0.18; set pad 0.205; set ring 0.74; set side 0.63; set edge 0.57}
+        nfet_03v3* {set shift 0.155; set pad 0.16; set ring 0.955; set side 0.785; set edge 0.67}
+        default {set shift 0.155; set pad 0.16; set ring 0.715; set side 0.605; set edge 0.57}
     }
     set pitch [expr {$l + 0.29}]
     set top [expr {$y + $w / 2.0 - $shift}]
@@ -96,7 +96,7 @@ proc slitank_bias_mos {name type w l nf x y} {
         pad0 [expr {$top + $pad}] pad1 [expr {$top + $pad + 0.23}] \
         ring [expr {$y - $w / 2.0 - $ring}] \
         side [expr {$y - $w / 2.0 - $side}] \
-        sidex [expr {$nf * $pitch / 2.0 + 0.57}]]
+        sidex [expr {$nf * $pitch / 2.0 + $edge}]]
 }
 
 proc slitank_bias_node {device k} {
@@ -173,6 +173,17 @@ proc slitank_bias_line {x y0 y1} {
 }
 
 proc draw_slitank_bias {} {
+    # vbias leg, native replica and follower (finger width, length, fingers) and
+    # the replica's gate resistor, um
+    set leg_width 4
+    set leg_length 2
+    set leg_fingers 6
+    set native_width 10
+    set native_length 0.5
+    set replica_fingers 1
+    set follower_fingers 3
+    set rg_length 48
+
     load slitank_bias -force
     select top cell
     select area
@@ -385,8 +396,112 @@ proc draw_slitank_bias {} {
         lappend pins [slitank_bias_label $net m3 [expr {$x - 0.2}] [expr {$ymax - 0.5}] [expr {$x + 0.2}] $ymax]
     }
 
+    # vbias leg right of the pfet mirror, its gate contacts level with the mirror's
+    set y [expr {[dict get $mirror top] + 0.18 - $leg_width / 2.0}]
+    set x [expr {-19.87 + $leg_fingers * ($leg_length + 0.29) / 2.0}]
+    set leg [slitank_bias_mos xm6 pfet_01v8_lvt $leg_width $leg_length $leg_fingers $x $y]
+    set t1 [expr {[dict get $leg ring] - 0.55}]
+    set legtracks [dict create vdd $t1 vbg [expr {$t1 - 0.75}]]
+    set nets {}
+    for {set k 0} {$k <= $leg_fingers} {incr k} {
+        lappend nets [expr {$k % 2 ? "vbg" : "vdd"}]
+    }
+    slitank_bias_drops $leg $nets $legtracks
+    slitank_bias_ring $leg $t1
+    slitank_bias_track [dict get $legtracks vbg] [expr {[slitank_bias_node $leg 1] - 0.2}] \
+        [expr {[slitank_bias_node $leg [expr {$leg_fingers - 1}]] + 0.2}]
+    slitank_bias_gate $leg 0 [expr {$leg_fingers - 1}]
+    lassign [slitank_bias_gate_via $leg 0] xa ygate
+    lassign [slitank_bias_gate_via $mirror 36] xb
+    slitank_bias_track $ygate [expr {$xb - 0.2}] [expr {$xa + 0.2}] 0.36
+
+    # its vdd track joins the mirror's at the mirror's ring
+    set xjoin [expr {-50.0 + [dict get $mirror sidex]}]
+    set mirror_vdd [expr {[dict get $mirror ring] - 0.55}]
+    slitank_bias_paint m2 [expr {$xjoin - 0.13}] [expr {$t1 - 0.3}] [expr {$xjoin + 0.27}] [expr {$mirror_vdd + 0.3}]
+
+    # native replica and follower side by side in one orientation, well apart
+    # from thin-oxide diffusion for the hvi and native spacing rules
+    set yn 5.0
+    set xr -13.25
+    set replica [slitank_bias_mos xrepb nfet_03v3_nvt $native_width $native_length $replica_fingers $xr $yn]
+    set xf [expr {$xr + [dict get $replica sidex] + 1.3 + $follower_fingers * ($native_length + 0.29) / 2.0 + 0.67}]
+    set follower [slitank_bias_mos xfol nfet_03v3_nvt $native_width $native_length $follower_fingers $xf $yn]
+    set t1 [expr {[dict get $replica ring] - 0.55}]
+    set tracks [dict create vss $t1 vdd [expr {$t1 - 0.75}] xg [expr {$t1 - 1.35}] vbias [expr {$t1 - 2.1}]]
+    set replica_nets {}
+    for {set k 0} {$k <= $replica_fingers} {incr k} {
+        lappend replica_nets [expr {$k % 2 ? "xg" : "vbg"}]
+    }
+    slitank_bias_drops $replica $replica_nets $tracks
+    set nets {}
+    for {set k 0} {$k <= $follower_fingers} {incr k} {
+        lappend nets [expr {$k % 2 ? "vdd" : "vbias"}]
+    }
+    slitank_bias_drops $follower $nets $tracks
+    foreach device [list $replica $follower] {
+        slitank_bias_ring $device $t1
+    }
+
+    # replica diode: its drain columns on the gate bar, stretched over the end columns
+    slitank_bias_gate $replica 0 [expr {$replica_fingers - 1}]
+    foreach k [lsearch -all $replica_nets vbg] {
+        slitank_bias_tie $replica $k
+    }
+    foreach k [list 0 $replica_fingers] i [list 0 [expr {$replica_fingers - 1}]] {
+        if {[lindex $replica_nets $k] ne "vbg"} continue
+        slitank_bias_paint m1 [expr {[slitank_bias_node $replica $k] - 0.115}] [dict get $replica pad0] \
+            [slitank_bias_finger $replica $i] [dict get $replica pad1]
+    }
+
+    # both gates on one track, vbg down to it from the leg's drains
+    slitank_bias_gate $follower 0 [expr {$follower_fingers - 1}]
+    lassign [slitank_bias_gate_via $replica 0] xa ygate
+    lassign [slitank_bias_gate_via $follower [expr {$follower_fingers / 2}]] xb
+    slitank_bias_track $ygate [expr {$xa - 0.2}] [expr {$xb + 0.2}] 0.36
+    set xline [expr {($xr + [dict get $replica sidex] + $xf - [dict get $follower sidex]) / 2.0}]
+    slitank_bias_via via2 $xline $ygate
+    slitank_bias_via via2 $xline [dict get $legtracks vbg]
+    slitank_bias_line $xline $ygate [dict get $legtracks vbg]
+
+    # gate resistor flat below them, far end on vss, near end up to xg; one strip,
+    # because every strip in series would add its own contact resistance
+    set xe [expr {$xr - [dict get $replica sidex] - 1.0}]
+    set end [expr {$rg_length / 2.0 - 0.08 + 1.0775}]
+    set yr -8.0
+    slitank_bias_device xrg sky130_fd_pr__res_high_po_0p35 [list l $rg_length viagl 100 viagr 100] \
+        [expr {$xe - $end}] $yr 90
+    set xv [expr {$xe - 2.0 * $end}]
+    foreach x [list $xe $xv] {
+        slitank_bias_paint m1 [expr {$x - 1.0525}] [expr {$yr - 0.16}] [expr {$x + 1.0525}] [expr {$yr + 0.16}]
+    }
+    slitank_bias_paint m1 [expr {$xv - 0.115}] -39.1 [expr {$xv + 0.115}] $yr
+    slitank_bias_via via1 $xv -39.1
+    slitank_bias_stack $xe $yr
+    slitank_bias_via via2 $xe [dict get $tracks xg]
+    slitank_bias_line $xe $yr [dict get $tracks xg]
+
+    # vss down to the bottom track, vdd up to the leg's, vbias out to the left edge
+    set xfr [expr {$xf + [dict get $follower sidex]}]
+    set xs [expr {$xfr + 1.0}]
+    set xd [expr {$xfr + 2.0}]
+    slitank_bias_track $t1 [expr {$xr - [dict get $replica sidex] - 0.2}] [expr {$xs + 0.2}] 0.6
+    slitank_bias_via via2 $xs $t1
+    slitank_bias_via via2 $xs -39.1
+    slitank_bias_line $xs -39.1 $t1
+    slitank_bias_track [dict get $tracks vdd] [expr {[slitank_bias_node $follower 1] - 0.2}] [expr {$xd + 0.2}]
+    slitank_bias_track [dict get $legtracks vdd] [expr {$xjoin - 0.13}] [expr {$xd + 0.2}] 0.6
+    slitank_bias_via via2 $xd [dict get $tracks vdd]
+    slitank_bias_via via2 $xd [dict get $legtracks vdd]
+    slitank_bias_line $xd [dict get $tracks vdd] [dict get $legtracks vdd]
+    slitank_bias_track [dict get $tracks xg] [expr {$xe - 0.2}] \
+        [expr {[slitank_bias_node $replica $replica_fingers] + 0.2}]
+    set y [dict get $tracks vbias]
+    slitank_bias_track $y $xmin [expr {[slitank_bias_node $follower [expr {2 * ($follower_fingers / 2)}]] + 0.2}] 0.6
+    lappend pins [list vbias m2 $xmin [expr {$y - 0.3}] [expr {$xmin + 0.5}] [expr {$y + 0.3}]]
+
     foreach pin $pins {
-        if {[lindex $pin 0] in {vdd vss}} {
+        if {[lindex $pin 0] in {vdd vss vbias}} {
             slitank_bias_label {*}$pin 1
         }
     }
