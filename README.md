@@ -13,7 +13,9 @@ The range-select pair is what sets the design apart. Its switch is sized for Q a
      │            │             │              │            │
   varactor    range pair    bank b[4:0]    fixed MIM     buffer ── clkp/clkn ──> divider latch
   (vtune,     (range)       (5-bit)        pair            │
-   vbias)                                                 nbias
+   vgate)         └──── vbias ──┘                         nbias
+     │                 │
+  varactor bias ── vgate, vbias ── iref
      │
   cross-coupled pair ── tail ── tail DAC t[3:0] ── iref (100 uA reference)
 ```
@@ -70,16 +72,17 @@ Codes are static CMOS levels. The coil's centre tap goes to vdd.
 
 | path | contents |
 |---|---|
-| `spice/` | one cell a file: slitank_pair, slitank_bank, slitank_varactor, slitank_tail, slitank_buffer, slitank_latch_load (the divider's input, a bench load), the levels slitank_core and slitank, and the coil model |
+| `spice/` | one cell a file: slitank_pair, slitank_bank, slitank_varactor, slitank_bias (the varactor gates' bias and vbias), slitank_tail, slitank_buffer, slitank_latch_load (the divider's input, a bench load), the levels slitank_core and slitank, and the coil model |
 | `layout/` | the core's Magic script, `slitank_core.tcl`, and one script a block that it sources |
-| `benches/` | ngspice testbenches, `circuit.spice` with the cells they include, `fixture.spice` with the sources, coil, rail resistance and divider load they share, `block_fixture.spice` and `rails.spice` for the block runs of the core, and the command benches `kvco.py`, `stress.py`, `tuning.py`, `agreement.py`, `noise.py` and `pushing.py` |
+| `benches/` | ngspice testbenches, `circuit.spice` with the cells they include, `fixture.spice` with the sources, coil, rail resistance and divider load they share, `block_fixture.spice` and `rails.spice` for the block runs of the core, the bias cell's settling bench `bias.sp`, and the command benches `kvco.py`, `stress.py`, `tuning.py`, `agreement.py`, `noise.py` and `pushing.py` |
 | `model/` | the Verilog-A model, `slitank.va`, compiled by `make model` |
 | `tools/` | `measure.py` (frequency, gain, drift, amplitude and t90 from `wrdata` output), `calibrate.py` (the calibrated tail code of a band), `modelfit.py` (the model's parameters from block runs), `vcomodel.py` (the model's parameter files and runs), `poly_resistors.py` (the poly resistors' share of the tank loss), `merge_fingers.py` (the finger-merged extraction), `yield_record.py`, `layout_picture.py`, `tuning_map.py` (the model's tuning map) and `datasheet_plots.py` (the other datasheet plots) |
 | `tests/` | tests of the scripts, the planted faults in `tests/faults/`, and test inputs in `tests/cases/` |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the specification's crossings, run by `make crossings` and never by CI |
+| `preset/` | the configuration of the preset-vgate runs of startup and whole at ss_hot, run by `make preset` and never by CI |
 | `plots/` | the configuration of the datasheet's own runs and its swing-per-tail-code bench, run by `make plots` and never by CI |
-| `doc/` | the datasheet, the design review table, the design notes, the layout picture, the datasheet's plots under `plots/` and, under `records/`, the records that `make yield`, `make stress`, `make crossings`, `make map` and `make plots` generate |
+| `doc/` | the datasheet, the design review table, the design notes, the layout picture, the datasheet's plots under `plots/` and, under `records/`, the records that `make yield`, `make stress`, `make crossings`, `make drift`, `make preset`, `make map` and `make plots` generate |
 
 ## Use
 
@@ -88,7 +91,7 @@ Two commands do everything on a fresh machine.
 - `make` runs the whole oscillator at typical from its supply ramp and prints its frequencies, buffer swing and power.
 - `make test` runs the tests of the scripts, draws the core and extracts it (`make extracted`, under `build/layout`), then runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs what this needs and calls it.
 
-Targets outside CI write generated records, failures included: `make yield` (margin at ss_hot over 200 seeds), `make stress` (device voltages at ff_cold at the calibrated and the full-scale tail code) and `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives). `make picture` redraws the layout picture. `make drift` runs the pushing bench at tt over supply and temperature, with the tail code held. `make map` draws the model's 64-code tuning map at the four corners, and `make plots` draws the other datasheet plots (Kvco, start-up, swing per tail code and phase noise at tt) from their runs, each into `doc/plots/` with its record, using matplotlib from a venv under `build/`.
+Targets outside CI write generated records, failures included: `make yield` (margin at ss_hot over 200 seeds), `make stress` (device voltages at ff_cold at the calibrated and the full-scale tail code) and `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives). `make picture` redraws the layout picture. `make drift` runs the pushing bench at tt over supply and temperature, with the tail code held, and `make preset` runs startup and whole at ss_hot once from the slow vgate and once with vgate preset. `make map` draws the model's 64-code tuning map at the four corners, and `make plots` draws the other datasheet plots (Kvco, start-up, swing per tail code and phase noise at tt) from their runs, each into `doc/plots/` with its record, using matplotlib from a venv under `build/`.
 
 The project needs `signoff`, the sign-off tool that judges what the project has built, ngspice 45, Magic and KLayout's Python module, with the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The Verilog-A model needs OpenVAF, the plots need matplotlib, which `make map` installs into a venv under `build/`, and pytest comes from PyPI.
 
