@@ -38,7 +38,7 @@ Bank bias after a code change
 
 The code-change bench switches range A code 31 to range B code 0 at 20 ns, at ss_cold. Its first form compared the frequency 100 ns after the change with the frequency 380 ns after it. With 1 um lvt pull-ups in the control inverters, 20 kohm on the range-pair nodes and a 20 kohm vbias divider, the range-pair node was still at 0.17 V 90 ns after the change (1.10 V settled), and the frequency was 0.76 % off 100 ns after it. Two effects held the nodes down. An off node rides on about 0.8 of the tank swing, so while its DC level is low its junctions conduct on the negative peaks and clamp it near ground until the bias current outgrows the rectified current. The divider, with 4.2 kohm at its tap, drooped from 1.12 to 0.84 V while it charged about 8 pC into the switched nodes, and the varactor gates followed it.
 
-The range-pair nodes now take 5 kohm from a 12 um lvt pull-up, bits 3 and 4 have 2 and 4 um pull-ups, and the divider is 10 kohm with a 0.8 pF MIM at its tap. The node reaches 1.089 V 190 ns after the change. The 5 kohm resistors load the tank only in range B, where the range switch is off and the margin is largest. The divider adds 90 uA.
+The range-pair nodes now take 5 kohm from a 12 um lvt pull-up, bits 3 and 4 have 2 and 4 um pull-ups, and the divider was made 10 kohm with a 0.8 pF MIM at its tap. The node then reached 1.089 V 190 ns after the change. The 5 kohm resistors load the tank only in range B, where the range switch is off and the margin is largest. vbias has since moved to the bias cell's follower (see vbias follower), which holds the tap from a few hundred ohm.
 
 A copy with standard pfet_01v8 pull-ups showed that the bench's first form could not see a slow drift, because its reference window had not settled either: it read 0.043 % while the node was still at 0.25 V 380 ns after the change. The reference became a second run that starts range B code 0 from its operating point, measured 10 to 20 ns after its kick.
 
@@ -60,7 +60,7 @@ The tank's term uses Leeson's formula in the form::
 
 in^2 is the tank's input-referred noise current, g its loss, Q its quality factor and A the differential amplitude. A 15 ns transient from the kick gives A as the peak-to-peak swing of one tank node. An .ac run with the tail on gives f0, where the imaginary part of the tank admittance crosses zero, and a .noise run at f0 with the differential probe as its input gives in^2. An .ac run with the tail off gives g at f0 and Q from the slope of the susceptance.
 
-The core's poly resistors (the bank's and the range pair's off-state bias resistors, the varactor gate resistors, the vbias divider, the tail cell's buffer-bias resistor and the bias cell's resistors) take a conductance G_poly of the tank loss. The bench first writes ngspice's listings of the deck and of the flattened netlist, and ``tools/poly_resistors.py`` picks every resistor inside an instance of a sky130_fd_pr__res_high_po cell below ``xdut.xcore``, with its two nodes. It finds them by cell name, so the same bench serves the schematic and the flat extraction (17 cells in either before the bias cell, 31 cells and 62 resistors in the schematic with it), and a run in which it finds none fails. G_poly is the fall of the tank's real admittance at f0, tail off, when the AC resistance of those resistors alone is set to 1e15 ohm. Their DC resistance is untouched, so the bias does not move. Their noise enters in^2 as 4kTG_poly, with T read from the resistors' own temperature in the simulator. Their own .noise sources are switched off first (``noisy`` = 0), so the noise is counted once whichever model set is loaded.
+The core's poly resistors (the bank's and the range pair's off-state bias resistors, the varactor gate resistors, the vlow divider, the tail cell's buffer-bias resistor and the bias cell's resistors) take a conductance G_poly of the tank loss. The bench first writes ngspice's listings of the deck and of the flattened netlist, and ``tools/poly_resistors.py`` picks every resistor inside an instance of a sky130_fd_pr__res_high_po cell below ``xdut.xcore``, with its two nodes. It finds them by cell name, so the same bench serves the schematic and the flat extraction (17 cells in either before the bias cell, 31 cells and 62 resistors in the schematic with it), and a run in which it finds none fails. G_poly is the fall of the tank's real admittance at f0, tail off, when the AC resistance of those resistors alone is set to 1e15 ohm. Their DC resistance is untouched, so the bias does not move. Their noise enters in^2 as 4kTG_poly, with T read from the resistors' own temperature in the simulator. Their own .noise sources are switched off first (``noisy`` = 0), so the noise is counted once whichever model set is loaded.
 
 An earlier form of this note held that ngspice gives res_high_po no thermal noise. That is true of a model set in which its resistance is a voltage-dependent expression. In the model set that signoff loads, each res_high_po is a head and a body resistor with a plain model card, and .noise gives both their thermal noise. The bench prints the noise that .noise gave them as a share of 4kTG_poly (poly_seen_pct), and it reads 99.96 to 100.09 % at the four corners. The figures before this change therefore already held the poly noise, and at tt the old deck read the same -122.65 dBc/Hz.
 

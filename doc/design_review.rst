@@ -65,7 +65,7 @@ The plan was reviewed against the specification before design work began, by han
    * - SR2
      - After a change from range A code 31 to range B code 0 at ss_cold, the switched-off nodes charge towards vbias through pull-ups with almost no overdrive. With standard pfet_01v8 pull-ups the range-pair node is still at 0.07 V 200 ns after the change, and the frequency is 1.49 % low (codechange bench at ss_cold on a copy with pfet_01v8, schematic; 1.46 % against the bench's present reference). No other bench changed a code.
      - medium
-     - pfet_01v8_lvt pull-ups in the control inverters (12 um on the range pair, 4 and 2 um on bits 4 and 3), 5 kohm bias resistors on the range-pair nodes and a 10 kohm vbias divider. The settling time after a code change is specified as 200 ns to within 0.1 % of the frequency of the same code run from rest over the same time.
+     - pfet_01v8_lvt pull-ups in the control inverters (12 um on the range pair, 4 and 2 um on bits 4 and 3), 5 kohm bias resistors on the range-pair nodes and a 10 kohm vbias divider, since replaced by the bias cell's native follower, which holds vbias from a few hundred ohm. The settling time after a code change is specified as 200 ns to within 0.1 % of the frequency of the same code run from rest over the same time.
      - codechange bench at every corner (project row code_settle, at most 0.1 %).
    * - DR10
      - Magic's extraction keeps every gate finger, so the core's 61 MOSFET instances become about 800 and a transient of the extracted core costs several times the schematic's. The CPU budget of CI is then unknown.
