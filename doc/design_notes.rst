@@ -127,9 +127,9 @@ The two runs share their settling, so their difference settles long before eithe
 
 The poly resistors' share of vn is counted as in the tank's term. Their .noise sources are switched off, and each resistor k adds 4kT G_k H_k^2. H_k is the transfer of a test current across it to v(gatecm), from a one-point .ac at 1 MHz, and G_k is the fall of the admittance across it when its AC resistance alone goes to 1e15 ohm, at the temperature the simulator gives it. The bench prints the poly noise that .noise gave as a share of that sum (gate_poly_seen_pct), and the number of resistors whose own .noise contribution lies within 2% of theirs (gate_poly_matched). Both runs below read 100% and all 62 resistors.
 
-In the same run at tt, b16's vn of 10.94 nV/rtHz splits into 9.64 nV/rtHz from the two gate resistors, 2.22 nV/rtHz from the bias cell's filter and about 4.7 nV/rtHz from the devices. Most of the last is flicker noise of the tail's reference diode (3.5 nV/rtHz) and of the bias cell's sink (2.8 nV/rtHz), which the filter passes at 30 times down (per-device summary of a hand copy of the deck). vgate's own noise at the gates is therefore about 5.2 nV/rtHz at tt, against the 5 nV/rtHz that the bias cell is budgeted.
+In the schematic run at tt, b16's vn of 10.94 nV/rtHz split into 9.64 nV/rtHz from the two gate resistors, 2.22 nV/rtHz from the bias cell's filter and about 4.7 nV/rtHz from the devices. Most of the last is flicker noise of the tail's reference diode (3.5 nV/rtHz) and of the bias cell's sink (2.8 nV/rtHz), which the filter passes at 30 times down (per-device summary of a hand copy of the deck). vgate's own noise at the gates is therefore about 5.2 nV/rtHz at tt, against the 5 nV/rtHz that the bias cell is budgeted.
 
-The table gives the bench's figures (``signoff sim signoff/slitank.toml noise --corner tt`` and ``--corner ss_hot``, both ``--schematic``, because the bias cell is not drawn yet). The schematic runs without the drawn core's wiring, so its frequencies and gains sit above the extracted core's (range B's top reads 3.85 GHz at tt in the tuning bench on the schematic).
+The table gives the bench's figures on the drawn core with the bias cell and the vbias follower (``signoff sim signoff/slitank.toml noise`` at each corner, extracted core, finger-merged). On the extracted core Kg at the hold voltage is 0.84 (B) and 0.85 (A) of the kvco bench's local gain over 0.45 to 0.65 V at tt. The schematic runs before the drawing read -113.37 dBc/Hz for range B code 16 at tt and -113.64 at ss_hot, with Kg of -228.0 and -192.2 MHz/V, because the schematic has none of the drawn core's wiring capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -145,53 +145,101 @@ The table gives the bench's figures (``signoff sim signoff/slitank.toml noise --
    * - B, code 0, 1.6 V
      - tt
      - 15
-     - 12.2
-     - 11.30
-     - -120.70
-     - -140.22
-     - -120.65
+     - 7.9
+     - 11.22
+     - -122.67
+     - -144.09
+     - -122.64
    * - B, code 16, 0.55 V
      - tt
-     - 6
-     - -228.0
-     - 10.94
-     - -118.28
-     - -115.07
-     - -113.37
+     - 7
+     - -151.1
+     - 10.81
+     - -120.15
+     - -118.75
+     - -116.38
    * - A, code 16, 0.55 V
      - tt
      - 9
-     - -115.9
-     - 10.95
-     - -120.86
-     - -120.94
-     - -117.89
+     - -98.7
+     - 10.82
+     - -121.20
+     - -122.44
+     - -118.77
    * - B, code 0, 1.6 V
      - ss_hot
      - 15
-     - 6.1
-     - 12.33
-     - -119.99
-     - -145.44
-     - -119.98
+     - 3.8
+     - 12.21
+     - -122.04
+     - -149.74
+     - -122.03
    * - B, code 16, 0.55 V
      - ss_hot
-     - 7
-     - -192.2
-     - 11.87
-     - -117.63
-     - -115.84
-     - -113.64
+     - 8
+     - -128.5
+     - 11.74
+     - -119.47
+     - -119.44
+     - -116.44
    * - A, code 16, 0.55 V
      - ss_hot
      - 11
-     - -94.8
-     - 11.89
-     - -120.64
-     - -121.97
-     - -118.25
+     - -77.8
+     - 11.75
+     - -120.94
+     - -123.79
+     - -119.13
+   * - B, code 0, 1.6 V
+     - ss_cold
+     - 15
+     - 8.7
+     - 10.12
+     - -123.62
+     - -144.17
+     - -123.59
+   * - B, code 16, 0.55 V
+     - ss_cold
+     - 7
+     - -166.6
+     - 9.73
+     - -120.74
+     - -118.81
+     - -116.66
+   * - A, code 16, 0.55 V
+     - ss_cold
+     - 11
+     - -91.6
+     - 9.75
+     - -123.02
+     - -123.99
+     - -120.47
+   * - B, code 0, 1.6 V
+     - ff_cold
+     - 15
+     - 11.4
+     - 10.38
+     - -122.81
+     - -141.58
+     - -122.75
+   * - B, code 16, 0.55 V
+     - ff_cold
+     - 6
+     - -171.8
+     - 10.11
+     - -120.44
+     - -118.21
+     - -116.17
+   * - A, code 16, 0.55 V
+     - ff_cold
+     - 8
+     - -111.2
+     - 10.12
+     - -121.61
+     - -121.98
+     - -118.78
 
-Range B at the hold voltage is the worst point, and there the gates' term is the larger one. It follows the local gain, so it falls only when the C-V step at the hold voltage is made flatter.
+Range B at the hold voltage is the worst point, at -116.17 dBc/Hz at ff_cold, and there the gates' term is about as large as the tank's or larger. The gate resistors and the filter strips make 65 to 91 % of vn at every corner (gate_poly_share_pct). It follows the local gain, so it falls only when the C-V step at the hold voltage is made flatter.
 
 Calibrated tail code
 --------------------
@@ -371,10 +419,117 @@ The tuning bench also prints the model's C-V centre of every band at its calibra
 
 The first whole run of CI with the bank fault planted (bank MSB of 32 units) did not catch it. At ss_hot the doubled MSB put range A's code 31 at a full-scale swing of 0.4127 V, below the 0.45 V of the calibration, and ``tools/calibrate.py`` stopped the tuning bench there, so code_overlap had no figure at that corner instead of a failing one. A band that cannot reach 0.45 V has no lower code to offer, so the calibration now gives it full scale and prints a comment line that says so. The shortfall itself is held by a project row, calibration_reach, on the full-scale swing of bank codes 0 and 31 of each range in the tuning bench (at least 0.45 V). The design's lowest such swing is 0.531 V, at range A code 31 at ss_hot.
 
-Supply pushing
+Varactor bias
+-------------
+
+The varactor gates take vgate from ``spice/slitank_bias.spice`` through their 20 kohm resistors. A copy of the tail's reference diode sinks 100 uA from an lvt pfet diode, whose mirror feeds a 70 uA direct leg and a 10 uA replica leg into the centre resistor (res_high_po, 6.3 um, about 6.8 kohm), whose top is vc. The replica leg enters vc through an nfet_01v8 of the varactor's length, diode-connected with its source on vc and its body on vss, and its gate-drain node, filtered, is vgate. At vtune = vc the varactor device then sees the replica's own gate-source voltage, so the C-V step sits at vc plus an offset that does not follow the supply.
+
+The sink, the direct leg and the replica leg are each cascoded. The plan left the replica leg plain to save headroom, but with a plain leg vgate moved by 48 to 53 mV/V between the corner's supply and 0.1 V inside (bias bench deck at two supplies, schematic), because the leg's output conductance drives the replica directly. Its cascode is one finger pair of the direct leg's cascode.
+
+The centre resistor was first 5.8 um (about 6.2 kohm), which put the lowest C-V centre at 0.4525 V at ff_cold on the schematic, 2.5 mV inside the varactor_centre row. The fast corner takes low R, which lowers vc and with it the centre. At 6.3 um the extracted core reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C-V centre (V)
+     - vgate (V)
+     - Settling (us)
+   * - tt
+     - 0.5609 to 0.5662
+     - 1.1706
+     - 45.3
+   * - ss_hot
+     - 0.6221 to 0.6262
+     - 1.2130
+     - 58.0
+   * - ss_cold
+     - 0.5716 to 0.5762
+     - 1.2547
+     - 54.3
+   * - ff_cold
+     - 0.4833 to 0.4899
+     - 1.1246
+     - 34.1
+
+The centre is the model's, over every band at its calibrated swing (``signoff sim signoff/slitank.toml tuning`` at each corner). vgate and its settling time to within 0.1 % of final come from the bias bench, which runs the bias cell alone from the supply ramp for 150 us with the two gate networks as its load (``signoff sim signoff/slitank.toml bias`` at each corner). Both are from the extracted core (finger-merged). The filter (ten 50 um res_high_po strips, about 0.55 Mohm, into 9.85 pF) sets the settling, so a band-select search starts no earlier than 100 us after the supply.
+
+vgate's supply dependence misses its 20 mV/V budget at three corners. Copies of the bias bench's deck at the corner's supply and 0.1 V inside (extracted core, read at 145 to 150 us) give 21.5 mV/V at tt, 66.0 at ss_hot, 49.4 at ss_cold and 16.0 at ff_cold. At 1.62 V the replica leg's cascode has only about 0.09 V across it at ss_cold (d5 at 1.345 V, vgate at 1.255 V) and sits in triode, so the replica's current follows the supply. vc itself moves by 33 mV/V at ss_cold and 40 mV/V at ss_hot, of which about 5 mV/V comes from the bench's 1 Mohm beside the reference source. The budget exists for the pushing row. Times the gain from the gates' level at the hold voltage (noise bench, below), these figures give a vgate term of about -2 (A) and -3 (B) MHz/V at tt, as measured below, and of about -5 (A) and -8.5 (B) MHz/V at ss_hot and ss_cold (an estimate, the bias bench's figure times the noise bench's Kg). The other terms are positive there, and the pushing row holds at every corner. It stands as a departure from the budget, not as a row, and is listed in the review table.
+
+vbias follower
 --------------
 
-At tt, bank code 16, vtune 0.9 V and full-scale tail, the frequency moves from 2.4756 to 2.4673 GHz in range A and from 2.9229 to 2.9122 GHz in range B when the supply goes from 1.7 to 1.9 V, that is -41.3 and -53.4 MHz/V, close to the Kvco itself (``make drift``, record in ``doc/records/drift_tt.txt``, extracted core with vlow and the range MIMs at 29.5 um). From -40 to 85 C at 1.8 V it moves by -69 kHz/K in range A and -94 kHz/K in range B in the same run. Before vlow the supply run read -42 and -53 MHz/V. A probe of the schematic outside the benches, with vbias held at a fixed 1.26 V, read -17 and -22 MHz/V, so most of the pushing comes from vbias, which follows the supply through its divider and sets the varactor gates' bias and the off switch nodes. That probe was not repeated on the extracted core. A vbias that does not follow the supply was considered for the stress row and not taken, because the calibrated code already kept the off switch nodes at 1.73 V and the excess came from the on switches, which vbias does not reach and vlow now mends. vlow follows the supply through the same divider. The loop filter of the PLL must reject supply noise with this pushing in mind.
+With vgate on the bias cell, vbias still came from the divider at 0.7 vdd, and range B's pushing missed the row on the schematic: +26.3 MHz/V at tt, +24.8 at ss_hot, +21.9 at ss_cold and +23.4 at ff_cold (range A +0.8 to +3.6). Copies with vbias held at its value at the corner's own supply read +2.9, -2.1, -3.4 and +1.8 MHz/V in range B, so the off switch nodes on vbias made most of it. The extracted core before the follower read +13.2 at tt, +10.3 at ss_hot and +12.2 at ff_cold in range B and +4.7, +1.2 and +3.5 in range A (pushing bench, extracted core).
+
+vbias now comes from a source follower in the bias cell. A 21 uA leg of the bias cell's mirror feeds a diode-connected replica on a 48 um res_high_po, and the follower, three replica fingers, puts vbias near the resistor's top at the replica's current density within a factor of two. Both are native nfet_03v3_nvt, because their threshold near 0 V leaves the follower's gate below the supply with its source at 1.0 to 1.25 V. The follower's output resistance of a few hundred ohm holds vbias through a code change better than the divider's 4.2 kohm tap did, and the divider's lower part still sets vlow. In the pushing bench's runs at tt, range A, vbias reads 1.0637 V at 1.8 V and 1.0767 V at 1.9 V, 130 mV/V against the divider's 700 mV/V.
+
+Supply pushing at the hold voltage
+----------------------------------
+
+The pushing bench runs bank code 16 of each range at vtune 0.55 V with the tail code calibrated once at the corner's own supply and held, at that supply and 0.1 V inside the supply range, each run from the operating point with a kick and read 280 to 300 ns later (``signoff sim signoff/slitank.toml pushing`` at each corner, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supplies (V)
+     - Range A (MHz/V)
+     - Range B (MHz/V)
+     - Tail codes A / B
+   * - tt
+     - 1.8, 1.9
+     - +3.02
+     - +4.61
+     - 9 / 7
+   * - ss_hot
+     - 1.62, 1.72
+     - -0.38
+     - +0.94
+     - 11 / 8
+   * - ss_cold
+     - 1.62, 1.72
+     - -0.54
+     - +3.66
+     - 11 / 7
+   * - ff_cold
+     - 1.88, 1.98
+     - +2.06
+     - +4.52
+     - 8 / 6
+
+The first drawn core, with the gates and the off switch nodes on the divider, read -57.6 and -83.4 MHz/V at tt.
+
+The terms at tt come from copies of the bench's 1.9 V decks with one quantity held at its 1.8 V value in each. A voltage source holds vgate or vbias inside the core. The tail is held by scaling the reference to 0.9898 (A) and 0.9908 (B) of 100 uA, with vgate and vbias held at their own 1.9 V values, which brings the tail current back to within 0.06 % of its 1.8 V value. A sensing source between the pair's common source and the tail DAC reads it. A term is the frequency at 1.9 V less that of the copy, and the rest comes from a fourth copy with all three held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Range A (MHz/V)
+     - Range B (MHz/V)
+     - Budget (MHz/V)
+   * - vgate (20.9 mV/V in these runs)
+     - -2.01
+     - -3.05
+     - 3
+   * - off switch nodes on vbias (130 mV/V)
+     - +0.52
+     - +2.42
+     - 12
+   * - tail (+0.50 and +0.36 mA/V)
+     - -0.34
+     - -3.71
+     - 5
+   * - rest, all three held
+     - +4.89
+     - +9.00
+     - 10
+   * - total, pushing bench
+     - +3.02
+     - +4.61
+     - within +/-20
+
+The terms and the rest add to the total within 0.05 MHz/V. Range B's vgate term is 0.05 MHz/V over its budget of 3 MHz/V, because vgate moves by 20.9 mV/V in these runs against 20 mV/V (see Varactor bias). The rest is now the largest term and keeps within its budget. It was not split further. The architecture's budget puts it mostly on junctions whose reverse bias follows the centre tap.
 
 Crossings
 ---------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by hand calculation only. A second reading of the plan raised two more cases (SR1, SR2). The layout and model plan was reviewed once the whole circuit ran on the schematic (DR10 to DR13), the stress bench raised one more case (SR3), the crossings one more (SR4), the datasheet's Kvco curve one more (SR5), and the plan for the varactor bias and the band-select search nine more (DR14 to DR22), which were reviewed by hand calculation and against runs of the first drawn core at the hold voltage. Each case below was worked through the plan, and each holds a fix and the bench or part that covers it. Where that part is not built yet, the case stands on the pending list (``signoff/pending``).
+The plan was reviewed against the specification before design work began, by hand calculation only. A second reading of the plan raised two more cases (SR1, SR2). The layout and model plan was reviewed once the whole circuit ran on the schematic (DR10 to DR13), the stress bench raised one more case (SR3), the crossings one more (SR4), the datasheet's Kvco curve one more (SR5), the bias bench one more (SR6), and the plan for the varactor bias and the band-select search nine more (DR14 to DR22), which were reviewed by hand calculation and against runs of the first drawn core at the hold voltage. Each case below was worked through the plan, and each holds a fix and the bench or part that covers it. Where that part is not built yet, the case stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,11 @@ The plan was reviewed against the specification before design work began, by han
      - medium
      - None in the oscillator, because every row is met and the curve depends on where the varactor gates sit (vbias). The datasheet gives Kvco against vtune at codes 0, 16 and 31 of each range and asks the PLL to hold vtune between about 0.3 and 1.0 V after band selection.
      - ``make plots`` (record ``doc/records/kvco_tt.txt``); kvco bench at every corner for the average.
+   * - SR6
+     - vgate's supply dependence, between the corner's supply and 0.1 V inside, at ss_hot and ss_cold. At 1.62 V the replica leg's cascode sits in triode with about 0.09 V across it, so vgate moves by 66.0 mV/V at ss_hot and 49.4 mV/V at ss_cold against a budget of 20 mV/V (21.5 at tt, 16.0 at ff_cold; copies of the bias bench's deck, extracted core). vgate's own noise at 1 MHz read about 5.2 nV/rtHz at tt on the schematic against 5 nV/rtHz.
+     - low
+     - None. The budgets serve the pushing and phase-noise rows, and both are met at every corner with margin (pushing at most +4.61 MHz/V against 20, phase noise at the hold voltage at most -116.17 dBc/Hz against -110). The vgate term is estimated at about -8.5 MHz/V in range B at the slow corners, where the other terms offset it. More cascode headroom would need a lower vgate, which the C-V centre fixes.
+     - pushing bench and noise bench at every corner; the figures in the design notes, Varactor bias.
    * - DR14
      - Range A at ss_hot, target 2.5 GHz. A search that keeps the highest bank code whose count reaches the target locks up to one whole bank step below the hold voltage, outside 0.35 to 0.75 V, because the varactor's travel from 0.35 to 0.55 V exceeds a bank step by only 0.5 count there (model of the first drawn core).
      - high
@@ -110,7 +115,7 @@ The plan was reviewed against the specification before design work began, by han
    * - DR15
      - Range B code 16 at the hold voltage, calibrated tail, tt. With the gates on vbias the pushing read -57.6 / -83.4 MHz/V (A / B), of which -64.4 / -100.0 came from vbias on the gates. With vgate held, the rest (+7 / +17 MHz/V, mostly the off switch nodes on vbias) sits near the row's edge.
      - medium
-     - The varactor gates sit on vgate from the bias cell (a replica of the varactor device on a centre resistor fed from the reference, its sink and direct leg cascoded, and here its replica leg too). Every pushing and drift figure is read 280 to 300 ns after a kick from the operating point. The terms were measured at tt with each held in turn (design notes, Supply pushing at the hold voltage). PUSHING_DR15
+     - The varactor gates sit on vgate from the bias cell (a replica of the varactor device on a centre resistor fed from the reference, its sink and direct leg cascoded, and here its replica leg too). Every pushing and drift figure is read 280 to 300 ns after a kick from the operating point. The terms were measured at tt with each held in turn (design notes, Supply pushing at the hold voltage). vbias comes from a native follower in the bias cell, whose gate the reference sets, because range B still read +21.9 to +26.3 MHz/V on the schematic with vbias on the divider. The drawn core reads -0.54 to +3.02 MHz/V in range A and +0.94 to +4.61 in range B over the corners, and at tt the terms are vgate -2.01 / -3.05, off switch nodes +0.52 / +2.42, tail -0.34 / -3.71 and rest +4.89 / +9.00 MHz/V (pushing bench and held copies, extracted core).
      - pushing bench at every corner (project row pushing, within +/-20 MHz/V); the term record in the design notes.
    * - DR16
      - ff_cold, range A code 31 at vtune 0.2 V. Moving the C-V centre down raises range A's bottom, which had 1.47 % of margin on the model.
@@ -125,7 +130,7 @@ The plan was reviewed against the specification before design work began, by han
    * - DR18
      - Range B code 16 at the hold voltage, tt. The gate network's resistors reach the gates below the coupling corner, and at a local gain near 170 MHz/V the phase noise at 1 MHz would read about -107 dBc/Hz with an unfiltered bias cell.
      - medium
-     - vgate is filtered by 10 res_high_po strips (about 0.55 Mohm) into a 9.85 pF MIM, with its corner near 30 kHz. The noise bench takes .noise of the gates' common mode times the gain from the gates' level. The gate resistors stay at 20 kohm for code_settle, and their noise is the floor. NOISE_DR18 The filter makes vgate settle in 34 to 58 us, so a search starts no earlier than 100 us after the supply. Startup and whole with vgate preset hold their figures (``make preset``).
+     - vgate is filtered by 10 res_high_po strips (about 0.55 Mohm) into a 9.85 pF MIM, with its corner near 30 kHz. The noise bench takes .noise of the gates' common mode times the gain from the gates' level. The gate resistors stay at 20 kohm for code_settle, and their noise is the floor. Range B code 16 at the hold voltage reads -116.17 to -116.66 dBc/Hz over the corners and range A -118.77 to -120.47 (noise bench, extracted core), against -110 dBc/Hz. The filter makes vgate settle in 34 to 58 us, so a search starts no earlier than 100 us after the supply. Startup and whole with vgate preset hold their figures (``make preset``).
      - noise bench at every corner (stretch row phase_noise, range B at the hold voltage included); bias bench (project row vgate_settle); the preset record.
    * - DR19
      - tt, range B, target 3.125 GHz. A search that counts at full scale while the PLL runs the band at its calibrated tail counts at least 1.15 % low and ends several codes away, down to a band with no lock at all.
