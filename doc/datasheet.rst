@@ -27,7 +27,7 @@ Ports
      - fine tuning, 0.2 to 1.6 V, higher is faster
    * - iref
      - input
-     - 100 uA reference current into the tail DAC
+     - 100 uA reference current into the tail DAC and the varactor bias
    * - range
      - input
      - 1 selects range A, 0 range B
@@ -245,7 +245,7 @@ The gain is far from constant over the tune range. The varactor's channel turns 
 .. image:: plots/kvco_tt.png
    :alt: Kvco against vtune at tt, codes 0, 16 and 31 of both ranges
 
-At bank code 16, vtune 0.9 V and full-scale tail, the whole circuit runs at these frequencies (whole bench, extracted core).
+At bank code 16, vtune 0.9 V and full-scale tail, the whole circuit runs at these frequencies 20 to 40 ns after its supply ramp (whole bench, extracted core). vgate is then still far below its final level, so they lie about 2 % above the settled frequencies (at ss_hot 1.9 % in range A and 2.4 % in range B, ``make preset``, record ``doc/records/preset_ss_hot.txt``). The settled frequencies are the map's.
 
 .. list-table::
    :header-rows: 1
@@ -449,47 +449,47 @@ The stress bench runs both ranges at bank codes 0 (vtune 1.6 V) and 31 (vtune 0.
      - Full scale, oxide (V)
      - Full scale, junction (V)
    * - pair
-     - 1.083
-     - 2.491
-     - 2.345
-     - 3.122
+     - 1.081
+     - 2.489
+     - 2.317
+     - 3.107
    * - range switch
-     - 1.936
-     - 1.701
-     - 2.187
-     - 2.179
+     - 1.953
+     - 1.271
+     - 1.971
+     - 1.733
    * - bank switches
-     - 1.941
-     - 1.752
-     - 2.250
-     - 2.244
+     - 1.958
+     - 1.322
+     - 1.972
+     - 1.800
    * - varactor
-     - 1.438
+     - 1.215
      - 1.600
-     - 1.678
+     - 1.462
      - 1.601
    * - tail
-     - 1.440
-     - 1.951
-     - 1.307
-     - 1.307
+     - 1.437
+     - 1.971
+     - 1.309
+     - 1.309
    * - controls
-     - 1.937
-     - 1.934
-     - 1.955
-     - 1.947
+     - 1.953
+     - 1.949
+     - 1.971
+     - 1.961
    * - buffer input
-     - 1.237
+     - 1.236
      - 1.995
-     - 1.693
+     - 1.680
      - 2.019
 
-At the calibrated code every thin-oxide device stays at or below 1.941 V. Full scale is the start-up condition, and at ff_cold it puts up to 2.35 V across the pair and 2.25 V on the bank switches until the PLL applies the calibrated code. The time spent there should be kept to the band search. The pair's drain-body junctions see the supply plus the swing, as in any centre-tapped NMOS tank.
+At the calibrated code every thin-oxide device stays at or below 1.958 V, within the 1.98 V supply. Full scale is the start-up condition, and at ff_cold it puts up to 2.32 V across the pair until the PLL applies the calibrated code. The time spent there should be kept to the band search. The pair's drain-body junctions see the supply plus the swing, as in any centre-tapped NMOS tank.
 
 Mismatch yield
 --------------
 
-``make yield`` runs the margin bench at ss_hot (1.62 V, 85 C) over 200 fixed seeds. All 200 meet the ratio of 2, with a worst of 2.973 (record ``doc/records/yield_ss_hot.txt``, extracted core).
+``make yield`` runs the margin bench at ss_hot (1.62 V, 85 C) over 200 fixed seeds. All 200 meet the ratio of 2, with a worst of 2.969 (record ``doc/records/yield_ss_hot.txt``, extracted core).
 
 Power
 -----
@@ -515,46 +515,110 @@ Supply power of the core and buffer at full-scale tail, whole bench at bank code
      - 19.94
      - 19.80
 
-The specification sets 19 mW at tt only. Power follows the supply, because the tail mirrors a fixed reference, and reaches 19.84 mW at ff with 1.98 V, -40 C and high R and C (``make crossings``).
+The specification sets 19 mW at tt only. Power follows the supply, because the tail mirrors a fixed reference, and reaches 20.20 mW at ff with 1.98 V, -40 C and high R and C (``make crossings``, record ``doc/records/crossings.md``, extracted core with the varactor bias). This is listed as unmet in the project's open items.
 
-Supply pushing and temperature drift
-------------------------------------
+Varactor bias
+-------------
 
-At tt, bank code 16, vtune 0.9 V and full-scale tail (``make drift``, record ``doc/records/drift_tt.txt``, whole bench):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Quantity
-     - Range A
-     - Range B
-   * - supply pushing, 1.7 to 1.9 V
-     - -41.3 MHz/V
-     - -53.4 MHz/V
-   * - temperature drift, -40 to 85 C
-     - -69 kHz/K
-     - -94 kHz/K
-
-Most of the pushing comes from vbias, which follows the supply through its divider and biases the varactor gates. The PLL's loop must reject supply noise with this pushing in mind.
-
-Phase noise
------------
-
-The estimate for range B at code 0 and vtune 1.6 V uses Leeson's equation with the tank's input-referred noise current from a .noise run at f0 with the tail on, the tank's loss and Q from an .ac run with the tail off, and the differential amplitude from a transient. The core's poly resistors enter as the thermal noise of their computed share of the tank loss. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+The varactor gates sit on vgate, which a bias cell derives from iref. A replica of the varactor device on a centre resistor holds the varactor's C-V step at a fixed tune voltage over process, supply and temperature, so the PLL can hold vtune at 0.55 V during band selection and find the same local gain at every corner. The bias cell also drives vbias, the off switch nodes' bias, from a follower that does not follow the supply. vgate is filtered with a corner near 30 kHz, so it settles within 58 us of the supply ramp. A band-select search must start no earlier than 100 us after the supply and iref are up.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - C-V centre (V)
+     - vgate (V)
+     - vgate settling (us)
+     - Gain at 0.55 V, range A (MHz/V)
+     - Gain at 0.55 V, range B (MHz/V)
+   * - tt
+     - 0.561 to 0.566
+     - 1.171
+     - 45.3
+     - 116.2
+     - 179.9
+   * - ss_hot
+     - 0.622 to 0.626
+     - 1.213
+     - 58.0
+     - 92.8
+     - 153.9
+   * - ss_cold
+     - 0.572 to 0.576
+     - 1.255
+     - 54.3
+     - 108.1
+     - 196.5
+   * - ff_cold
+     - 0.483 to 0.490
+     - 1.125
+     - 34.1
+     - 129.5
+     - 201.1
+
+The C-V centre is the model's, over every band at its calibrated tail code (tuning bench). vgate and its settling to within 0.1 % come from the bias bench, which runs the bias cell alone from the supply ramp with the varactor gate networks as its load. The gain is the local gain from 0.45 to 0.65 V at bank code 16 and the calibrated tail code (kvco bench). All are from ``signoff sim signoff/slitank.toml tuning``, ``bias`` and ``kvco`` at each corner on the extracted core (finger-merged), the centre through the model fitted to it.
+
+Supply pushing and temperature drift
+------------------------------------
+
+At bank code 16, the hold voltage (0.55 V) and the tail code calibrated at the corner's own supply and held, the pushing between that supply and 0.1 V inside the supply range is (pushing bench, ``signoff sim signoff/slitank.toml pushing`` at each corner, extracted core, each run read 280 to 300 ns after a kick from the operating point):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supplies (V)
+     - Range A (MHz/V)
+     - Range B (MHz/V)
+   * - tt
+     - 1.8, 1.9
+     - +3.02
+     - +4.61
+   * - ss_hot
+     - 1.62, 1.72
+     - -0.38
+     - +0.94
+   * - ss_cold
+     - 1.62, 1.72
+     - -0.54
+     - +3.66
+   * - ff_cold
+     - 1.88, 1.98
+     - +2.06
+     - +4.52
+
+DRIFT_TEXT
+
+Phase noise
+-----------
+
+The estimate uses Leeson's equation with the tank's input-referred noise current from a .noise run at f0 with the tail on, the tank's loss and Q from an .ac run with the tail off, and the differential amplitude from a transient. The core's poly resistors enter as the thermal noise of their computed share of the tank loss. At the hold voltage the varactor gates' frequency noise is added, .noise of the gates' common mode times the gain from the gates' level to the frequency. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point, at 1 MHz (dBc/Hz)
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-   * - at 1 MHz (dBc/Hz)
-     - -122.7
+   * - range B, code 0, vtune 1.6 V, full scale
+     - -122.6
      - -122.0
      - -123.6
      - -122.8
+   * - range B, code 16, 0.55 V, calibrated
+     - -116.4
+     - -116.4
+     - -116.7
+     - -116.2
+   * - range A, code 16, 0.55 V, calibrated
+     - -118.8
+     - -119.1
+     - -120.5
+     - -118.8
+
+At the hold voltage the gates' term is as large as the tank's, because the local gain is highest there. In range B at tt the tank gives -120.2 dBc/Hz and the gates -118.8 dBc/Hz (noise bench, ``signoff sim signoff/slitank.toml noise`` at each corner, extracted core).
 
 At tt the tank's Q is 11.0 at 3.367 GHz, which puts the Leeson corner at 153 MHz, and the estimate is -102.7 dBc/Hz at 100 kHz and -142.7 dBc/Hz at 10 MHz (``make plots``, record ``doc/records/noise_tt.txt``).
 

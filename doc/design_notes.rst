@@ -251,7 +251,7 @@ A plain deck cannot hand a code from one run to the next through a script, so kv
 Device stress at ff_cold
 ------------------------
 
-The stress bench runs range A and B at bank codes 0 (vtune 1.6 V) and 31 (vtune 0.2 V), each at its own calibrated code, and takes the largest gate-source, gate-drain and drain-source voltage of every device group over 10 to 15 ns. The switch pull-downs count with their switches and the tail's gate pull-downs with the tail. The controls group holds the control inverters of the bank and the tail and the start clamp. The table gives the largest gate-source, gate-drain or drain-source voltage (oxide) and the largest drain or source to body voltage (junction) of each group over the four bands (``make stress``, extracted core, record in ``doc/records/stress_ff_cold.txt``). The row is met at 1.941 V.
+The stress bench runs range A and B at bank codes 0 (vtune 1.6 V) and 31 (vtune 0.2 V), each at its own calibrated code, and takes the largest gate-source, gate-drain and drain-source voltage of every device group over 10 to 15 ns. The switch pull-downs count with their switches and the tail's gate pull-downs with the tail. The controls group holds the control inverters of the bank and the tail and the start clamp. The table gives the largest gate-source, gate-drain or drain-source voltage (oxide) and the largest drain or source to body voltage (junction) of each group over the four bands (``make stress``, extracted core with the varactor bias, record in ``doc/records/stress_ff_cold.txt``). The row is met at 1.958 V, on the bank switches in range B code 31. Before the varactor bias it read 1.941 V; the off switch nodes now sit on the follower's vbias, which no longer rises with the supply, so an off bank switch's gate-drain voltage fell from 1.75 to 1.32 V, and the on switches' gates at the code level over vlow set the row.
 
 .. list-table::
    :header-rows: 1
@@ -262,39 +262,39 @@ The stress bench runs range A and B at bank codes 0 (vtune 1.6 V) and 31 (vtune 
      - Full scale, oxide (V)
      - Full scale, junction (V)
    * - pair
-     - 1.083
-     - 2.491
-     - 2.345
-     - 3.122
+     - 1.081
+     - 2.489
+     - 2.317
+     - 3.107
    * - range switch
-     - 1.936
-     - 1.701
-     - 2.187
-     - 2.179
+     - 1.953
+     - 1.271
+     - 1.971
+     - 1.733
    * - bank switches
-     - 1.941
-     - 1.752
-     - 2.250
-     - 2.244
+     - 1.958
+     - 1.322
+     - 1.972
+     - 1.800
    * - varactor
-     - 1.438
+     - 1.215
      - 1.600
-     - 1.678
+     - 1.462
      - 1.601
    * - tail
-     - 1.440
-     - 1.951
-     - 1.307
-     - 1.307
+     - 1.437
+     - 1.971
+     - 1.309
+     - 1.309
    * - controls
-     - 1.937
-     - 1.934
-     - 1.955
-     - 1.947
+     - 1.953
+     - 1.949
+     - 1.971
+     - 1.961
    * - buffer input
-     - 1.237
+     - 1.236
      - 1.995
-     - 1.693
+     - 1.680
      - 2.019
 
 Full scale is the start-up condition of the rows, and the PLL leaves it once the band is calibrated. The drain-body junctions of the pair see the supply plus the swing (up to 2.49 V at the calibrated code), as in any centre-tapped NMOS tank. The bench prints them as GROUP_vjunction_v, and no row holds them.
@@ -463,6 +463,44 @@ With vgate on the bias cell, vbias still came from the divider at 0.7 vdd, and r
 
 vbias now comes from a source follower in the bias cell. A 21 uA leg of the bias cell's mirror feeds a diode-connected replica on a 48 um res_high_po, and the follower, three replica fingers, puts vbias near the resistor's top at the replica's current density within a factor of two. Both are native nfet_03v3_nvt, because their threshold near 0 V leaves the follower's gate below the supply with its source at 1.0 to 1.25 V. The follower's output resistance of a few hundred ohm holds vbias through a code change better than the divider's 4.2 kohm tap did, and the divider's lower part still sets vlow. In the pushing bench's runs at tt, range A, vbias reads 1.0637 V at 1.8 V and 1.0767 V at 1.9 V, 130 mV/V against the divider's 700 mV/V.
 
+Preset vgate
+------------
+
+vgate takes 34 to 58 us to settle, while the startup and whole benches run for tens of nanoseconds from the supply ramp. In them the gates sit far below their final level, so they judge start-up and output with the varactor nearer its low-capacitance end. ``make preset`` runs bias, startup and whole at ss_hot from the slow vgate, then copies of the startup and whole decks with vgate forced at the operating point to the bias bench's final value, 1.2130 V (``preset/slitank.toml``, extracted core, record in ``doc/records/preset_ss_hot.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_hot
+     - Slow vgate
+     - vgate preset
+   * - startup t90, range A code 31 (ns)
+     - 16.37
+     - 15.96
+   * - startup t90, range B code 0 (ns)
+     - 14.61
+     - 15.40
+   * - whole, buffer output, range A (mV)
+     - 648.8
+     - 649.5
+   * - whole, buffer output, range B (mV)
+     - 657.0
+     - 659.1
+   * - whole, supply power, range A (mW)
+     - 16.01
+     - 16.01
+   * - whole, supply power, range B (mW)
+     - 15.99
+     - 15.98
+   * - whole, frequency, range A (GHz)
+     - 2.3711
+     - 2.3277
+   * - whole, frequency, range B (GHz)
+     - 2.8347
+     - 2.7681
+
+Start-up, output and power hold within 0.8 ns, 2.1 mV and 0.03 mW, and every row is met either way. The frequencies are not: the whole bench reads them 20 to 40 ns after the ramp, with the gates low, 1.9 % (A) and 2.4 % (B) above the settled values. No row judges the whole bench's frequency, and the tuning, kvco, pushing and agreement benches start from the operating point, where vgate is settled.
+
 Supply pushing at the hold voltage
 ----------------------------------
 
@@ -534,7 +572,7 @@ The terms and the rest add to the total within 0.05 MHz/V. Range B's vgate term 
 Crossings
 ---------
 
-``make crossings`` runs margin, swing, kvco, startup, buffer and whole at the crossings that the specification's ranges allow, from ``crossings/slitank.toml``, which adds three corners to the project's configuration: ff_hot_low (ff, 1.62 V, 85 C, low R and C), ss_low_rc (ss, 1.62 V, 85 C, low R and C) and ff_high_rc (ff, 1.98 V, -40 C, high R and C), beside ss_cold. Every row runs at every one of them. The run on the drawn core with vlow and 6 um range pull-downs (finger-merged extraction, 2026-12-25, record in ``doc/records/crossings.md``) gave these worst values. The run before the pull-downs were widened missed range_node at ss_low_rc (0.121 V, see Device stress at ff_cold) and met the rest.
+``make crossings`` runs margin, swing, kvco, startup, buffer, whole and bias at the crossings that the specification's ranges allow, from ``crossings/slitank.toml``, which adds three corners to the project's configuration: ff_hot_low (ff, 1.62 V, 85 C, low R and C), ss_low_rc (ss, 1.62 V, 85 C, low R and C) and ff_high_rc (ff, 1.98 V, -40 C, high R and C), beside ss_cold. Every row runs at every one of them. The run on the drawn core with the varactor bias (finger-merged extraction, 2026-12-25, record in ``doc/records/crossings.md``) gave these worst values. The run before the range pull-downs were widened missed range_node at ss_low_rc (0.121 V, see Device stress at ff_cold); the run before the varactor bias read 19.84 mW of power at ff_high_rc and met every other row.
 
 .. list-table::
    :header-rows: 1
@@ -545,19 +583,19 @@ Crossings
      - Where
    * - kvco
      - 30 to 120 MHz/V
-     - 35.9 to 78.5 MHz/V
+     - 40.4 to 77.0 MHz/V
      - ss_cold
    * - startup
      - at most 20 ns
-     - 15.9 ns
+     - 16.4 ns
      - ss_cold
    * - gm_margin, 30 seeds
      - at least 2
-     - 3.73
-     - ss_cold
+     - 3.69
+     - ss_cold, seed 19
    * - swing
      - at least 0.4 V
-     - 0.558 V
+     - 0.556 V
      - ss_cold
    * - buffer_out
      - at least 300 mV
@@ -565,15 +603,19 @@ Crossings
      - ff_hot_low
    * - oscillates
      - at least 300 mV
-     - 514 mV
+     - 513 mV
      - ss_low_rc
    * - range_node
      - at most 0.1 V
-     - 0.079 V
+     - 0.068 V
      - ss_low_rc
+   * - vgate_settle
+     - at most 100 us
+     - 58.1 us
+     - ff_high_rc
    * - power
      - at most 19 mW at typical
-     - 19.84 mW
+     - 20.20 mW
      - ff_high_rc
 
-Power is the one miss. The specification sets it at typical, and at 1.98 V it follows the supply, because the tail is a mirror of the fixed 100 uA reference. It stands in ``signoff/pending`` as crossing_power. The same run on the schematic before the core was drawn (and before the fixed pair's retrim) read 19.83 mW there and met every other row. signoff's table marks each row "on the schematic" in both runs, for the reason given under Extraction and bench CPU time.
+Power is the one miss. The specification sets it at typical, and at 1.98 V it follows the supply, because the tail is a mirror of the fixed 100 uA reference. Between the run before the varactor bias and this one, which differ by the bias cell and the vbias follower, the power there rose by 0.36 mW. It stands in ``signoff/pending`` as crossing_power. The same run on the schematic before the core was drawn (and before the fixed pair's retrim) read 19.83 mW there and met every other row. signoff's table marks each row "on the schematic" in all these runs, for the reason given under Extraction and bench CPU time.
