@@ -240,7 +240,7 @@ The worst overlap is always in range A. The calibrated tail raises range B's top
 
 The map (``make map``, record ``doc/records/tuning_map.txt``) draws every code of both ranges against vtune at the calibrated tail code, from the same model fits.
 
-The gain is far from constant over the tune range. The varactor's channel turns on between about 0.3 and 1.0 V, so the local Kvco at tt peaks near vtune 0.6 V at 151 MHz/V in range A and 282 MHz/V in range B (both at code 0), and falls below 10 MHz/V above about 1.3 V (``make plots``, slope of the map at tt, record ``doc/records/kvco_tt.txt``). The averages over 0.2 to 1.6 V at tt are 60.9, 47.1 and 38.3 MHz/V at codes 0, 16 and 31 of range A and 118.1, 80.3 and 60.6 MHz/V in range B. The kvco row judges the average at code 16 only. The PLL should keep vtune between about 0.3 and 1.0 V after band selection and size its loop for the peak gain.
+The gain is far from constant over the tune range. The varactor's channel turns on between about 0.3 and 1.0 V, so the local Kvco at tt peaks near vtune 0.55 V at 149 MHz/V in range A and 279 MHz/V in range B (both at code 0), and falls below 10 MHz/V above about 1.3 V (``make plots``, slope of the map at tt, record ``doc/records/kvco_tt.txt``). The averages over 0.2 to 1.6 V at tt are 59.3, 46.0 and 37.4 MHz/V at codes 0, 16 and 31 of range A and 114.5, 78.1 and 59.0 MHz/V in range B. The kvco row judges the average at code 16 only. The PLL should keep vtune between about 0.3 and 1.0 V after band selection and size its loop for the peak gain.
 
 .. image:: plots/kvco_tt.png
    :alt: Kvco against vtune at tt, codes 0, 16 and 31 of both ranges
@@ -276,7 +276,7 @@ Bank code A, tt A, ss_hot A, ss_cold A, ff_cold B, tt B, ss_hot B, ss_cold B, ff
 ========= ===== ========= ========== ========== ===== ========= ========== ==========
 0         8     9         8          7          5     5         5          4
 1         8     9         9          7          5     5         5          4
-2         8     9         9          7          5     5         5          4
+2         8     9         9          7          5     5         5          5
 3         8     9         9          7          5     5         5          5
 4         8     10        9          7          5     6         5          5
 5         8     10        9          7          5     6         6          5
@@ -289,7 +289,7 @@ Bank code A, tt A, ss_hot A, ss_cold A, ff_cold B, tt B, ss_hot B, ss_cold B, ff
 12        9     11        10         8          6     7         7          6
 13        9     11        10         8          6     7         7          6
 14        9     11        10         8          6     7         7          6
-15        9     11        10         8          6     8         7          6
+15        9     11        10         8          7     8         7          6
 16        9     11        11         8          7     8         7          6
 17        10    11        11         8          7     8         7          6
 18        10    12        11         8          7     8         8          6
@@ -298,17 +298,17 @@ Bank code A, tt A, ss_hot A, ss_cold A, ff_cold B, tt B, ss_hot B, ss_cold B, ff
 21        10    12        11         8          7     9         8          6
 22        10    12        11         9          7     9         8          6
 23        10    12        11         9          7     9         8          6
-24        10    12        11         9          8     9         8          6
+24        10    12        12         9          8     9         8          6
 25        10    12        12         9          8     9         8          7
 26        10    13        12         9          8     9         9          7
-27        11    13        12         9          8     9         9          7
-28        11    13        12         9          8     9         9          7
+27        10    13        12         9          8     9         9          7
+28        11    13        12         9          8     10        9          7
 29        11    13        12         9          8     10        9          7
 30        11    13        12         9          8     10        9          7
 31        11    13        12         9          8     10        9          7
 ========= ===== ========= ========== ========== ===== ========= ========== ==========
 
-One tail step near the calibrated code moves the swing by 10 to 14 %, so the swing stays between 0.45 and about 0.52 V. Range B's bank code 16 at tt reaches 0.4469 V at tail code 6, 3 mV short of the bound, so a band can sit on a code edge and move by one code with a small change of condition. Any code from the calibrated one up to full scale keeps the tank running. The PLL should take the code at the corner nearest its own condition, or the higher of two neighbours.
+One tail step near the calibrated code moves the swing by 10 to 14 %, so the swing stays between 0.45 and about 0.52 V. Range B's bank code 16 at tt reaches 0.4458 V at tail code 6, 4 mV short of the bound, so a band can sit on a code edge and move by one code with a small change of condition. Any code from the calibrated one up to full scale keeps the tank running. The PLL should take the code at the corner nearest its own condition, or the higher of two neighbours.
 
 Swing against tail code at bank code 16 and vtune 0.9 V, tt (``make plots``, swing-per-tail-code bench in ``plots/slitank.toml``, record ``doc/records/tail_swing_tt.txt``):
 
@@ -328,23 +328,23 @@ Swing against tail code at bank code 16 and vtune 0.9 V, tt (``make plots``, swi
    * - Range A (V)
      - 0.069
      - 0.192
-     - 0.297
+     - 0.298
      - 0.350
      - 0.402
-     - 0.453
-     - 0.500
+     - 0.454
+     - 0.501
      - 0.587
-     - 0.707
+     - 0.708
    * - Range B (V)
-     - 0.133
-     - 0.296
-     - 0.447
+     - 0.132
+     - 0.295
+     - 0.446
      - 0.510
-     - 0.566
-     - 0.617
-     - 0.666
-     - 0.762
-     - 0.903
+     - 0.565
+     - 0.616
+     - 0.665
+     - 0.761
+     - 0.901
 
 At tail code 1 the oscillation decays in both ranges.
 
@@ -354,7 +354,7 @@ At tail code 1 the oscillation decays in both ranges.
 Start-up
 --------
 
-From a 1 ns supply ramp at full-scale tail, the tank reaches 90 % of its final amplitude in 12.3 ns (range A code 31) and 12.0 ns (range B code 0) at tt, and in at most 15.9 ns at ss_cold (startup bench). A 100 uA differential kick at 5 ns starts the bench. The range-pair switch node is at most 0.043 V 5 ns after the ramp at the four corners, and 0.079 V at ss with low R and C (``make crossings``).
+From a 1 ns supply ramp at full-scale tail, the tank reaches 90 % of its final amplitude in 13.2 ns (range A code 31) and 12.3 ns (range B code 0) at tt (``make plots``, record ``doc/records/startup_tt.txt``), and in at most 15.9 ns at ss_cold (startup bench). A 100 uA differential kick at 5 ns starts the bench. The range-pair switch node is at most 0.043 V 5 ns after the ramp at the four corners, and 0.079 V at ss with low R and C (``make crossings``).
 
 .. image:: plots/startup_tt.png
    :alt: start-up envelope at tt
@@ -587,7 +587,28 @@ At bank code 16, the hold voltage (0.55 V) and the tail code calibrated at the c
      - +2.06
      - +4.52
 
-DRIFT_TEXT
+At tt, with the same bank code, hold voltage and tail code (calibrated at 1.8 V and 27 C and held), the pushing bench run over supply and over temperature gives (``make drift``, record ``doc/records/drift_tt.txt``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range A
+     - Range B
+   * - frequency at 1.8 V and 27 C
+     - 2.4747 GHz
+     - 2.9598 GHz
+   * - supply pushing, 1.7 to 1.8 V and 1.8 to 1.9 V
+     - +1.97 and +3.02 MHz/V
+     - +2.41 and +4.61 MHz/V
+   * - temperature drift, -40 to 27 C and 27 to 85 C
+     - -73.4 and -73.5 kHz/K
+     - -120.4 and -112.7 kHz/K
+   * - frequency change from -40 to 85 C
+     - -9.18 MHz (-0.37 %)
+     - -14.60 MHz (-0.49 %)
+
+With the local gain at the hold voltage (116 and 180 MHz/V at tt), the PLL moves vtune by about 0.08 V in either range to follow the whole temperature range after band selection. The pushing is a few MHz/V because the varactor gates sit on vgate and the off switch nodes on vbias, both from the bias cell and not from the supply (design notes, Supply pushing at the hold voltage).
 
 Phase noise
 -----------
@@ -620,7 +641,7 @@ The estimate uses Leeson's equation with the tank's input-referred noise current
 
 At the hold voltage the gates' term is as large as the tank's, because the local gain is highest there. In range B at tt the tank gives -120.2 dBc/Hz and the gates -118.8 dBc/Hz (noise bench, ``signoff sim signoff/slitank.toml noise`` at each corner, extracted core).
 
-At tt the tank's Q is 11.0 at 3.367 GHz, which puts the Leeson corner at 153 MHz, and the estimate is -102.7 dBc/Hz at 100 kHz and -142.7 dBc/Hz at 10 MHz (``make plots``, record ``doc/records/noise_tt.txt``).
+At tt the tank's Q is 10.9 at 3.361 GHz, which puts the Leeson corner at 154 MHz, and the estimate is -102.7 dBc/Hz at 100 kHz and -142.7 dBc/Hz at 10 MHz (``make plots``, record ``doc/records/noise_tt.txt``).
 
 .. image:: plots/noise_tt.png
    :alt: phase-noise estimate at tt
