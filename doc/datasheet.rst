@@ -5,7 +5,7 @@ Slitank is a dual-range LC voltage-controlled oscillator on SKY130 for the clock
 
 The tail code is an amplitude calibration. The oscillator starts at full scale, and once the PLL has chosen its band it applies that band's calibrated tail code from the table below, which holds the single-ended swing near 0.45 V and every thin-oxide device below 1.98 V.
 
-Unless a figure says otherwise, it comes from ``make test`` in a fresh clone on 2026-12-25, which runs ``signoff run signoff/slitank.toml``. In that run the core (pair, bank, varactor and tail DAC) is the finger-merged extraction of the drawn layout, and the buffer and the divider-latch load are schematic. Model figures come from the Verilog-A model fitted to block runs of that extracted core at the same corner.
+Unless a figure says otherwise, it comes from ``make test`` in a fresh clone on 2026-12-25, which runs ``signoff run signoff/slitank.toml``. In that run the core (pair, bank, varactor, varactor bias and tail DAC) is the finger-merged extraction of the drawn layout, and the buffer and the divider-latch load are schematic. Model figures come from the Verilog-A model fitted to block runs of that extracted core at the same corner.
 
 Ports
 -----
@@ -71,7 +71,7 @@ The corners of the rows are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, high R a
 Performance
 -----------
 
-Every row of the specification and the project's own rows, with the worst value over the corners at which the row runs. All are met, and ``signoff run signoff/slitank.toml`` ends in SIGNOFF PASS.
+Every row of the specification and the project's own rows, with the worst value over the corners at which the row runs. Every row that has been built is met. ``signoff run signoff/slitank.toml`` ends in SIGNOFF OPEN, because the band-select rows (bandsel_search, bandsel_reset, bandsel_route, bandsel_setup and bandsel_hold) wait for the band-select logic, which is not built yet; they stand in the project's open items with the other parts not yet built. ``signoff run signoff/slitank_core.toml`` ends in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -83,57 +83,57 @@ Every row of the specification and the project's own rows, with the worst value 
      - Source, bench
    * - range_a_low, range A bottom (GHz)
      - at most 2.45
-     - 2.4146
+     - 2.4184
      - ff_cold, calibrated tail
      - model, tuning
    * - range_a_high, range A top (GHz)
      - at least 2.55
-     - 2.6009
+     - 2.6020
      - ss_hot, full-scale tail
      - model, tuning
    * - range_b_low, range B bottom (GHz)
      - at most 3.06
-     - 2.7913
+     - 2.7935
      - ff_cold, calibrated tail
      - model, tuning
    * - range_b_high, range B top (GHz)
      - at least 3.19
-     - 3.2330
+     - 3.2356
      - ss_hot, full-scale tail
      - model, tuning
    * - code_overlap, adjacent bank codes (MHz)
      - at least 0
-     - 33.91
+     - 36.34
      - ss_hot, range A, calibrated tail
      - model, tuning
    * - model_agreement (%)
      - at most 1
-     - 0.498
-     - ss_cold, range B code 0, full-scale tail
+     - 0.508
+     - ff_cold, range B code 0, full-scale tail
      - model against extracted, agreement
    * - kvco, average over 0.2 to 1.6 V at bank code 16 (MHz/V)
      - 30 to 120
-     - 35.92 and 85.51
-     - ss_cold range A full scale, ff_cold range B calibrated
+     - 39.94 and 79.38
+     - ss_hot range A full scale, ff_cold range B calibrated
      - extracted, kvco
    * - startup, t90 from the supply ramp (ns)
      - at most 20
-     - 15.94
-     - ss_cold, range A code 31
+     - 16.37
+     - ss_hot, range A code 31
      - extracted, startup
    * - gm_margin, worst of 30 seeds
      - at least 2
-     - 3.00
-     - ss_hot, seed 1
+     - 2.97
+     - ss_hot, sample 19
      - extracted, margin
    * - core_gm_margin, worst of 30 seeds, core alone
      - at least 2
      - 2.95
-     - ss_hot, seed 2
+     - ss_hot, sample 28
      - extracted (finger-level), margin of ``signoff/slitank_core.toml``
    * - swing, single-ended peak, range A (V)
      - at least 0.4
-     - 0.518
+     - 0.517
      - ss_hot
      - extracted, swing
    * - buffer_out at 3.19 GHz, peak differential (mV)
@@ -143,41 +143,56 @@ Every row of the specification and the project's own rows, with the worst value 
      - schematic buffer, buffer
    * - power at full scale (mW)
      - at most 19 at tt
-     - 17.80
+     - 18.13
      - tt, range A
      - extracted core and schematic buffer, whole
    * - oscillates_typ and oscillates, clock at the latch (mV)
      - at least 300
-     - 525
+     - 524
      - ff_cold, range A
      - extracted core and schematic buffer, whole
    * - phase_noise at 1 MHz, range B, stretch (dBc/Hz)
      - at most -110
-     - -122.0
-     - ss_hot
+     - -116.2
+     - ff_cold, code 16 at 0.55 V
      - estimate from .noise of the extracted core, noise
    * - code_settle, 200 ns after a code change (%)
      - at most 0.1
-     - 0.050
-     - ss_hot
+     - 0.0011
+     - ff_cold
      - extracted, codechange
    * - calibration_reach, full-scale swing at bank codes 0 and 31 (V)
      - at least 0.45
-     - 0.531
+     - 0.530
      - ss_hot, range A code 31
      - extracted, tuning
    * - range_node, 5 ns after the ramp (V)
      - at most 0.1
-     - 0.043
+     - 0.041
      - ss_hot
      - extracted, startup
    * - stress, largest device voltage at the calibrated code (V)
      - at most 1.98
-     - 1.941
+     - 1.958
      - ff_cold, range B code 31
      - extracted, stress
+   * - varactor_centre, C-V centre at the calibrated swing (V)
+     - 0.45 to 0.65
+     - 0.4833 and 0.6262
+     - ff_cold, ss_hot
+     - model, tuning
+   * - vgate_settle, vgate within 0.1 % after the supply ramp (us)
+     - at most 100
+     - 57.95
+     - ss_hot
+     - extracted, bias
+   * - pushing at code 16 and 0.55 V (MHz/V)
+     - -20 to 20
+     - -0.54 and +4.61
+     - ss_cold range A, tt range B
+     - extracted, pushing
 
-code_settle, calibration_reach, range_node and stress are the project's own rows. core_gm_margin comes from ``signoff run signoff/slitank_core.toml`` in the same ``make test``, which also holds the core's DRC, LVS and LEF.
+code_settle, calibration_reach, range_node, stress, varactor_centre, vgate_settle and pushing are the project's own rows. core_gm_margin comes from ``signoff run signoff/slitank_core.toml`` in the same ``make test``, which also holds the core's DRC, LVS and LEF. The phase_noise row judges range B at code 0 (vtune 1.6 V, full scale) and at code 16 (0.55 V, calibrated tail).
 
 Tuning
 ------
@@ -194,44 +209,44 @@ The tuning bench fits the model at each corner and runs it over the 32 bank code
      - Worst overlap (MHz)
    * - tt
      - full scale
-     - 2.2772 to 2.7085
-     - 2.6256 to 3.3267
-     - 43.64
+     - 2.2787 to 2.7069
+     - 2.6266 to 3.3213
+     - 41.99
    * - tt
      - calibrated
-     - 2.2845 to 2.7468
-     - 2.6557 to 3.4642
-     - 44.49
+     - 2.2856 to 2.7451
+     - 2.6558 to 3.4573
+     - 41.80
    * - ss_hot
      - full scale
-     - 2.1644 to 2.6009
-     - 2.5170 to 3.2330
-     - 35.29
+     - 2.1623 to 2.6020
+     - 2.5136 to 3.2356
+     - 37.88
    * - ss_hot
      - calibrated
-     - 2.1649 to 2.6241
-     - 2.5300 to 3.3489
-     - 33.91
+     - 2.1629 to 2.6253
+     - 2.5275 to 3.3530
+     - 36.34
    * - ss_cold
      - full scale
-     - 2.1697 to 2.6049
-     - 2.5231 to 3.2456
-     - 34.01
+     - 2.1655 to 2.6061
+     - 2.5152 to 3.2470
+     - 39.00
    * - ss_cold
      - calibrated
-     - 2.1686 to 2.6332
-     - 2.5380 to 3.3677
-     - 34.89
+     - 2.1652 to 2.6343
+     - 2.5324 to 3.3700
+     - 38.29
    * - ff_cold
      - full scale
-     - 2.3951 to 2.8233
-     - 2.7416 to 3.4221
-     - 51.33
+     - 2.4012 to 2.8188
+     - 2.7491 to 3.4095
+     - 44.35
    * - ff_cold
      - calibrated
-     - 2.4146 to 2.8807
-     - 2.7913 to 3.5991
-     - 52.95
+     - 2.4184 to 2.8762
+     - 2.7935 to 3.5827
+     - 48.34
 
 The worst overlap is always in range A. The calibrated tail raises range B's top most, because the smaller swing leaves less of the pair's and the varactor's capacitance on the tank.
 
@@ -254,17 +269,17 @@ At bank code 16, vtune 0.9 V and full-scale tail, the whole circuit runs at thes
      - Range A (GHz)
      - Range B (GHz)
    * - tt
-     - 2.4716
-     - 2.9176
+     - 2.4821
+     - 2.9381
    * - ss_hot
-     - 2.3649
-     - 2.8200
+     - 2.3711
+     - 2.8347
    * - ss_cold
-     - 2.3728
-     - 2.8308
+     - 2.3737
+     - 2.8374
    * - ff_cold
-     - 2.5841
-     - 3.0211
+     - 2.5992
+     - 3.0465
 
 Calibrated tail code
 --------------------
@@ -354,7 +369,7 @@ At tail code 1 the oscillation decays in both ranges.
 Start-up
 --------
 
-From a 1 ns supply ramp at full-scale tail, the tank reaches 90 % of its final amplitude in 13.2 ns (range A code 31) and 12.3 ns (range B code 0) at tt (``make plots``, record ``doc/records/startup_tt.txt``), and in at most 15.9 ns at ss_cold (startup bench). A 100 uA differential kick at 5 ns starts the bench. The range-pair switch node is at most 0.043 V 5 ns after the ramp at the four corners, and 0.079 V at ss with low R and C (``make crossings``).
+From a 1 ns supply ramp at full-scale tail, the tank reaches 90 % of its final amplitude in 13.2 ns (range A code 31) and 12.3 ns (range B code 0) at tt (``make plots``, record ``doc/records/startup_tt.txt``), and in at most 16.4 ns at ss_hot and ss_cold (startup bench). A 100 uA differential kick at 5 ns starts the bench. The range-pair switch node is at most 0.041 V 5 ns after the ramp at the four corners, and 0.068 V at ss with low R and C (``make crossings``).
 
 .. image:: plots/startup_tt.png
    :alt: start-up envelope at tt
@@ -373,67 +388,67 @@ The agreement bench fits the model as the tuning bench does, without sharing its
      - ss_cold
      - ff_cold
    * - A code 0, vtune 1.6 V, full scale
-     - 0.273
-     - 0.197
-     - 0.222
-     - 0.348
+     - 0.270
+     - 0.199
+     - 0.234
+     - 0.345
    * - A code 0, calibrated
-     - 0.140
-     - 0.125
-     - 0.095
-     - 0.132
-   * - A code 16, vtune 0.9 V, full scale
-     - 0.166
-     - 0.111
-     - 0.067
-     - 0.253
-   * - A code 16, calibrated
-     - 0.070
-     - 0.051
-     - 0.098
-     - 0.116
-   * - A code 31, vtune 0.2 V, full scale
-     - 0.047
-     - 0.023
-     - 0.019
-     - 0.064
-   * - A code 31, calibrated
-     - 0.060
-     - 0.087
-     - 0.112
-     - 0.133
-   * - B code 0, vtune 1.6 V, full scale
-     - 0.469
-     - 0.417
-     - 0.498
-     - 0.468
-   * - B code 0, calibrated
-     - 0.358
-     - 0.277
-     - 0.361
-     - 0.447
-   * - B code 16, vtune 0.9 V, full scale
-     - 0.335
-     - 0.219
-     - 0.272
-     - 0.380
-   * - B code 16, calibrated
-     - 0.043
-     - 0.155
-     - 0.112
-     - 0.024
-   * - B code 31, vtune 0.2 V, full scale
+     - 0.139
+     - 0.126
      - 0.092
-     - 0.080
+     - 0.137
+   * - A code 16, vtune 0.9 V, full scale
+     - 0.153
+     - 0.131
+     - 0.111
+     - 0.199
+   * - A code 16, calibrated
+     - 0.087
+     - 0.030
+     - 0.077
+     - 0.170
+   * - A code 31, vtune 0.2 V, full scale
+     - 0.058
+     - 0.031
+     - 0.007
+     - 0.103
+   * - A code 31, calibrated
+     - 0.052
+     - 0.092
+     - 0.124
+     - 0.095
+   * - B code 0, vtune 1.6 V, full scale
+     - 0.473
+     - 0.410
+     - 0.492
+     - 0.508
+   * - B code 0, calibrated
+     - 0.334
+     - 0.289
+     - 0.373
+     - 0.435
+   * - B code 16, vtune 0.9 V, full scale
+     - 0.323
+     - 0.233
+     - 0.315
+     - 0.346
+   * - B code 16, calibrated
      - 0.078
-     - 0.135
-   * - B code 31, calibrated
-     - 0.248
+     - 0.126
+     - 0.092
      - 0.083
-     - 0.123
-     - 0.176
+   * - B code 31, vtune 0.2 V, full scale
+     - 0.100
+     - 0.064
+     - 0.065
+     - 0.181
+   * - B code 31, calibrated
+     - 0.163
+     - 0.133
+     - 0.104
+     - 0.208
 
-The largest errors are at full scale in range B code 0, where the swing is largest (1.11 V single-ended at tt), and there the model runs high at every corner.
+The largest errors are at full scale in range B code 0, where the swing is largest (1.10 V single-ended at tt), and there the model runs high at every corner.
 
 Device voltages
 ---------------
@@ -494,7 +509,7 @@ Mismatch yield
 Power
 -----
 
-Supply power of the core and buffer at full-scale tail, whole bench at bank code 16 (the latch load has its own supply):
+Supply power of the core, its varactor bias and the buffer at full-scale tail, whole bench at bank code 16 (the latch load has its own supply):
 
 .. list-table::
    :header-rows: 1
@@ -503,17 +518,17 @@ Supply power of the core and buffer at full-scale tail, whole bench at bank code
      - Range A (mW)
      - Range B (mW)
    * - tt
-     - 17.80
-     - 17.71
+     - 18.13
+     - 18.05
    * - ss_hot
-     - 15.69
-     - 15.62
+     - 16.01
+     - 15.99
    * - ss_cold
-     - 15.74
-     - 15.70
+     - 16.07
+     - 16.02
    * - ff_cold
-     - 19.94
-     - 19.80
+     - 20.16
+     - 20.05
 
 The specification sets 19 mW at tt only. Power follows the supply, because the tail mirrors a fixed reference, and reaches 20.20 mW at ff with 1.98 V, -40 C and high R and C (``make crossings``, record ``doc/records/crossings.md``, extracted core with the varactor bias). This is listed as unmet in the project's open items.
 

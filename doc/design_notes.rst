@@ -38,7 +38,7 @@ Bank bias after a code change
 
 The code-change bench switches range A code 31 to range B code 0 at 20 ns, at ss_cold. Its first form compared the frequency 100 ns after the change with the frequency 380 ns after it. With 1 um lvt pull-ups in the control inverters, 20 kohm on the range-pair nodes and a 20 kohm vbias divider, the range-pair node was still at 0.17 V 90 ns after the change (1.10 V settled), and the frequency was 0.76 % off 100 ns after it. Two effects held the nodes down. An off node rides on about 0.8 of the tank swing, so while its DC level is low its junctions conduct on the negative peaks and clamp it near ground until the bias current outgrows the rectified current. The divider, with 4.2 kohm at its tap, drooped from 1.12 to 0.84 V while it charged about 8 pC into the switched nodes, and the varactor gates followed it.
 
-The range-pair nodes now take 5 kohm from a 12 um lvt pull-up, bits 3 and 4 have 2 and 4 um pull-ups, and the divider was made 10 kohm with a 0.8 pF MIM at its tap. The node then reached 1.089 V 190 ns after the change. The 5 kohm resistors load the tank only in range B, where the range switch is off and the margin is largest. vbias has since moved to the bias cell's follower (see vbias follower), which holds the tap from a few hundred ohm.
+The range-pair nodes now take 5 kohm from a 12 um lvt pull-up, bits 3 and 4 have 2 and 4 um pull-ups, and the divider was made 10 kohm with a 0.8 pF MIM at its tap. The node then reached 1.089 V 190 ns after the change. The 5 kohm resistors load the tank only in range B, where the range switch is off and the margin is largest. vbias has since moved to the bias cell's follower (see vbias follower), which holds the tap from a few hundred ohm. With the bias cell the row reads 0.0004 to 0.0011 % at the four corners, against 0.009 to 0.050 % in the last run before it (``make test`` in fresh clones, 2026-12-25, extracted core). No run separates the causes. Between the two runs the core gained the bias cell: the varactor gates moved to its filtered vgate, and the switched nodes now charge from its follower instead of the divider's tap.
 
 A copy with standard pfet_01v8 pull-ups showed that the bench's first form could not see a slow drift, because its reference window had not settled either: it read 0.043 % while the node was still at 0.25 V 380 ns after the change. The reference became a second run that starts range B code 0 from its operating point, measured 10 to 20 ns after its kick.
 
@@ -370,9 +370,9 @@ The rails are met4 and met5 stacked and stitched with via4, 26 um wide (x from 4
 Extraction and bench CPU time
 -----------------------------
 
-Magic's extraction of the drawn core holds 934 MOSFET fingers and 277 parasitic capacitors. One run of the longest bench, codechange (two 230 ns transients), on that netlist at tt took 17 min 28 s on one core (``time signoff sim signoff/slitank.toml codechange --corner tt -j 1``), against 57 s for the schematic. At that ratio the whole configuration would need about 4.5 CPU-hours, and CI would pass 30 minutes on 8 cores. The core is therefore signed off on a finger-merged extraction of the same layout through its ``extracted`` key. ``make extracted`` runs ``signoff extract`` and ``tools/merge_fingers.py`` after the layout, which turns fingers with the same model, gate, body, length, finger width and drain-source net pair into one device with nf set and the junction areas and perimeters of each net summed. Every parasitic capacitor stays, and the 934 fingers become 62 devices. The same codechange run took 63 s, and a whole ``signoff run signoff/slitank.toml -j 6`` took 4 min 4 s. With the tuning and agreement benches, the vlow rail and the start clamp, the drawn core holds 954 fingers in 63 merged devices, and ``.ci/run`` in a fresh clone took 16 min 9 s on 8 cores, of which the main configuration's rows took 579 s and its faults 314 s (2026-12-25). Merged fingers share one mismatch draw, as the schematic's did, where separate fingers would have averaged it. With the varactor bias the drawn core holds 1033 fingers in 72 merged devices, and with the vbias follower 1043 fingers in 75 (``make extracted``).
+Magic's extraction of the drawn core holds 934 MOSFET fingers and 277 parasitic capacitors. One run of the longest bench, codechange (two 230 ns transients), on that netlist at tt took 17 min 28 s on one core (``time signoff sim signoff/slitank.toml codechange --corner tt -j 1``), against 57 s for the schematic. At that ratio the whole configuration would need about 4.5 CPU-hours, and CI would pass 30 minutes on 8 cores. The core is therefore signed off on a finger-merged extraction of the same layout through its ``extracted`` key. ``make extracted`` runs ``signoff extract`` and ``tools/merge_fingers.py`` after the layout, which turns fingers with the same model, gate, body, length, finger width and drain-source net pair into one device with nf set and the junction areas and perimeters of each net summed. Every parasitic capacitor stays, and the 934 fingers become 62 devices. The same codechange run took 63 s, and a whole ``signoff run signoff/slitank.toml -j 6`` took 4 min 4 s. With the tuning and agreement benches, the vlow rail and the start clamp, the drawn core holds 954 fingers in 63 merged devices, and ``.ci/run`` in a fresh clone took 16 min 9 s on 8 cores, of which the main configuration's rows took 579 s and its faults 314 s (2026-12-25). Merged fingers share one mismatch draw, as the schematic's did, where separate fingers would have averaged it. With the varactor bias the drawn core holds 1033 fingers in 72 merged devices, and with the vbias follower 1043 fingers in 75 (``make extracted``). With the bias, pushing and the noise at the hold voltage added, ``.ci/run`` in a fresh clone with an empty HOME took 23 min 24 s on 8 cores, of which the main configuration's rows took 1022 s and its faults 308 s (2026-12-25).
 
-The core's own configuration (``signoff/slitank_core.toml``) keeps signoff's finger-level extraction, because its one bench is an .ac run. Its margin row and the main configuration's read the same condition on the two netlists: 3.08 on the finger-level extraction and 3.11 on the merged one, worst of 30 seeds at ss_hot, before vlow (``make test`` in a fresh clone, 2026-12-25). On the final core they read 2.95 and 3.00 in the last ``make test``.
+The core's own configuration (``signoff/slitank_core.toml``) keeps signoff's finger-level extraction, because its one bench is an .ac run. Its margin row and the main configuration's read the same condition on the two netlists: 3.08 on the finger-level extraction and 3.11 on the merged one, worst of 30 seeds at ss_hot, before vlow (``make test`` in a fresh clone, 2026-12-25). With the varactor bias they read 2.95 and 2.97 in the last ``make test`` (2026-12-25).
 
 Two things were seen while moving the benches onto the extraction. A deck that probes ``v(xdut.xcore.xbank.rangep)`` found no such vector, because the extracted core is flat (the net is ``xbank_rangep``) and the decks reach the core through the slitank level, so the startup and codechange decks name the extracted net. The ``netlist`` column of signoff's ``values.csv`` reads ``schematic`` for every figure of ``signoff/slitank.toml``, although each run's ``cells.spice`` holds the merged extraction with its 277 capacitors. Figures in the README were checked against those files.
 

@@ -90,7 +90,7 @@ The plan was reviewed against the specification before design work began, by han
    * - SR3
      - ff_cold at the calibrated code: the off tail units' gates sit on 1 um pull-downs, and the tail node's ripple kicks them 28 mV below ground, which puts 2.006 V across the pmos of each off transmission gate (stress bench, schematic).
      - low
-     - 4 um pull-downs hold the gates within 18 mV of ground, which left the row at 1.996 V (extracted core), because every gate driven at the code's 1.98 V level saw its own channel ripple of 10 to 17 mV below ground. The pull-downs and the control inverters' nmos now have their sources on vlow, about 2.5 % of vdd, with a start clamp that takes the switch nodes' charge at power-up, and the row reads 1.941 V (stress bench, extracted core, design notes).
+     - 4 um pull-downs hold the gates within 18 mV of ground, which left the row at 1.996 V (extracted core), because every gate driven at the code's 1.98 V level saw its own channel ripple of 10 to 17 mV below ground. The pull-downs and the control inverters' nmos now have their sources on vlow, about 2.5 % of vdd, with a start clamp that takes the switch nodes' charge at power-up, and the row read 1.941 V; with the varactor bias it reads 1.958 V (``make stress``, extracted core, design notes).
      - stress bench at ff_cold (project row stress).
    * - SR4
      - ss with low R and C (1.62 V, 85 C): the start clamp on vlow lets go sooner, and the range-pair node read 0.121 V 5 ns after the ramp against the 0.1 V of the range_node row (``make crossings``, extracted core).

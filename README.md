@@ -22,32 +22,36 @@ The range-select pair is what sets the design apart. Its switch is sized for Q a
 
 ## Results
 
-The figures below come from `make test` in a fresh clone on 2026-12-25, which runs `signoff run` on `signoff/slitank.toml` and `signoff/slitank_core.toml`. Both end in SIGNOFF PASS. The core (pair, bank, varactor and tail DAC) is simulated from its drawn layout. In the main configuration that is a finger-merged extraction (see the design notes), and in the core's own configuration it is signoff's finger-level extraction. The buffer and the divider-latch load stay schematic. Model rows come from the Verilog-A model, fitted at each corner to block runs of the extracted core by the bench that uses it. Each figure is the worst value the bench printed at that corner. The [datasheet](doc/datasheet.rst) gives the same runs in more detail.
+The figures below come from `.ci/run` in a fresh clone with an empty HOME on 2026-12-25 (23 min 24 s on 8 cores), whose `make test` runs `signoff run` on `signoff/slitank.toml` and `signoff/slitank_core.toml`. The core's configuration ends in SIGNOFF PASS. The main configuration ends in SIGNOFF OPEN: every row built is met, and the band-select rows wait for the band-select logic, which is not built yet (see Open items). The core (pair, bank, varactor, varactor bias and tail DAC) is simulated from its drawn layout. In the main configuration that is a finger-merged extraction (see the design notes), and in the core's own configuration it is signoff's finger-level extraction. The buffer and the divider-latch load stay schematic, so signoff labels the main configuration's transistor rows "met on the schematic". Model rows come from the Verilog-A model, fitted at each corner to block runs of the extracted core by the bench that uses it. Each figure is the worst value the bench printed at that corner. The [datasheet](doc/datasheet.rst) gives the same runs in more detail.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench, source |
 |---|---|---|---|---|---|---|
-| range_a_low, range A bottom (GHz) | at most 2.45 | 2.2845 | 2.1649 | 2.1697 | 2.4146 | tuning, model |
-| range_a_high, range A top (GHz) | at least 2.55 | 2.7085 | 2.6009 | 2.6049 | 2.8233 | tuning, model |
-| range_b_low, range B bottom (GHz) | at most 3.06 | 2.6557 | 2.5300 | 2.5380 | 2.7913 | tuning, model |
-| range_b_high, range B top (GHz) | at least 3.19 | 3.3267 | 3.2330 | 3.2456 | 3.4221 | tuning, model |
-| code_overlap, adjacent bank codes (MHz) | at least 0 | 43.64 | 33.91 | 34.01 | 51.33 | tuning, model |
-| model_agreement, 12 cases a corner (%) | at most 1 | 0.469 | 0.417 | 0.498 | 0.468 | agreement, model against extracted |
-| kvco (MHz/V, full-scale and calibrated tail, both ranges) | 30 to 120 | 42.8 to 77.3 | 37.7 to 68.2 | 35.9 to 69.9 | 47.7 to 85.5 | kvco, extracted |
-| startup t90 (ns) | at most 20 | 12.3 | 15.5 | 15.9 | 10.2 | startup, extracted |
-| gm_margin, worst of 30 seeds | at least 2 | | 3.00 | | | margin, extracted |
+| range_a_low, range A bottom (GHz) | at most 2.45 | 2.2856 | 2.1629 | 2.1655 | 2.4184 | tuning, model |
+| range_a_high, range A top (GHz) | at least 2.55 | 2.7069 | 2.6020 | 2.6061 | 2.8188 | tuning, model |
+| range_b_low, range B bottom (GHz) | at most 3.06 | 2.6558 | 2.5275 | 2.5324 | 2.7935 | tuning, model |
+| range_b_high, range B top (GHz) | at least 3.19 | 3.3213 | 3.2356 | 3.2470 | 3.4095 | tuning, model |
+| code_overlap, adjacent bank codes (MHz) | at least 0 | 41.80 | 36.34 | 38.29 | 44.35 | tuning, model |
+| model_agreement, 12 cases a corner (%) | at most 1 | 0.473 | 0.410 | 0.492 | 0.508 | agreement, model against extracted |
+| kvco (MHz/V, full-scale and calibrated tail, both ranges) | 30 to 120 | 41.5 to 75.5 | 39.9 to 71.7 | 40.4 to 75.7 | 41.9 to 79.4 | kvco, extracted |
+| startup t90 (ns) | at most 20 | 13.2 | 16.4 | 16.4 | 11.1 | startup, extracted |
+| gm_margin, worst of 30 seeds | at least 2 | | 2.97 | | | margin, extracted |
 | core_gm_margin, worst of 30 seeds, core alone | at least 2 | | 2.95 | | | margin in slitank_core.toml, extracted (finger-level) |
-| swing, single-ended peak (V) | at least 0.4 | | 0.518 | | | swing, extracted |
+| swing, single-ended peak (V) | at least 0.4 | | 0.517 | | | swing, extracted |
 | buffer_out, peak differential (mV) | at least 300 | 569 | 625 | 619 | 502 | buffer, schematic |
-| power (mW) | at most 19 | 17.8 | | | | whole, extracted core |
-| oscillates_typ, clock at the latch (mV) | at least 300 | 591 | | | | whole, extracted core |
-| oscillates, clock at the latch (mV) | at least 300 | 591 | 649 | 642 | 525 | whole, extracted core |
-| phase_noise at 1 MHz, range B (dBc/Hz, stretch, estimate) | at most -110 | -122.7 | -122.0 | -123.6 | -122.8 | noise, extracted |
-| code_settle, 200 ns after a code change (%) | at most 0.1 | 0.028 | 0.050 | 0.046 | 0.009 | codechange, extracted |
-| calibration_reach, full-scale swing at bank codes 0 and 31 (V) | at least 0.45 | 0.633 | 0.531 | 0.574 | 0.726 | tuning, extracted |
-| range_node, 5 ns after the ramp (V) | at most 0.1 | 0.017 | 0.043 | 0.031 | 0.008 | startup, extracted |
-| stress, largest device voltage at the calibrated code (V) | at most 1.98 | | | | 1.941 | stress, extracted |
+| power (mW) | at most 19 | 18.13 | | | | whole, extracted core |
+| oscillates_typ, clock at the latch (mV) | at least 300 | 590 | | | | whole, extracted core |
+| oscillates, clock at the latch (mV) | at least 300 | 590 | 649 | 642 | 524 | whole, extracted core |
+| phase_noise at 1 MHz, range B, code 0 at 1.6 V and code 16 at 0.55 V (dBc/Hz, stretch, estimate) | at most -110 | -116.4 | -116.4 | -116.7 | -116.2 | noise, extracted |
+| code_settle, 200 ns after a code change (%) | at most 0.1 | 0.0007 | 0.0004 | 0.0004 | 0.0011 | codechange, extracted |
+| calibration_reach, full-scale swing at bank codes 0 and 31 (V) | at least 0.45 | 0.634 | 0.530 | 0.573 | 0.728 | tuning, extracted |
+| range_node, 5 ns after the ramp (V) | at most 0.1 | 0.014 | 0.041 | 0.029 | 0.004 | startup, extracted |
+| stress, largest device voltage at the calibrated code (V) | at most 1.98 | | | | 1.958 | stress, extracted |
+| varactor_centre, C-V centre at the calibrated swing (V) | 0.45 to 0.65 | 0.561 to 0.566 | 0.622 to 0.626 | 0.572 to 0.576 | 0.483 to 0.490 | tuning, model |
+| vgate_settle, vgate within 0.1 % of final after the ramp (us) | at most 100 | 45.3 | 58.0 | 54.3 | 34.1 | bias, extracted |
+| pushing at code 16 and 0.55 V, range A and B (MHz/V) | -20 to 20 | +3.02, +4.61 | -0.38, +0.94 | -0.54, +3.66 | +2.06, +4.52 | pushing, extracted |
+| bandsel_search, bandsel_reset, bandsel_route, bandsel_setup, bandsel_hold | | | | | | not built, pending |
 
-The tuning rows take the worse of the full-scale and the calibrated tail at each corner. code_settle, calibration_reach, range_node and stress are the project's own rows, beyond the specification's. The phase-noise figure is a Leeson estimate from a small-signal .noise run and the tank's Q. The crossings of the specification's ranges (`make crossings`) meet every row but power, which reads 19.84 mW at ff with 1.98 V, -40 C and high R and C against the 19 mW the specification sets at typical. It stands in `signoff/pending`.
+The tuning rows take the worse of the full-scale and the calibrated tail at each corner. code_settle, calibration_reach, range_node, stress, varactor_centre, vgate_settle and pushing are the project's own rows, beyond the specification's. The pushing row runs each range at bank code 16 and vtune 0.55 V (the PLL's hold voltage), with the tail code calibrated at the corner's supply and held, from that supply to 0.1 V inside the supply range. The phase-noise figure is a Leeson estimate from a small-signal .noise run and the tank's Q, with the varactor gates' frequency noise added at the hold voltage. The local gain at the hold voltage (0.45 to 0.65 V, bank code 16, calibrated tail) is 116 and 180 MHz/V (ranges A and B) at tt, 93 and 154 at ss_hot, 108 and 197 at ss_cold and 130 and 201 at ff_cold (kvco bench, extracted, same run). The crossings of the specification's ranges (`make crossings`, extracted core with the varactor bias) meet every row but power, which reads 20.20 mW at ff with 1.98 V, -40 C and high R and C against the 19 mW the specification sets at typical. It stands in `signoff/pending`.
 
 The drawn core passes DRC (Magic and KLayout) and LVS, and its LEF is true of the layout, all in `signoff run signoff/slitank_core.toml`. It measures 252.5 x 324.8 um with the varactor bias.
 
@@ -60,7 +64,7 @@ The drawn core passes DRC (Magic and KLayout) and LVS, and its LEF is true of th
 | vdd, vss | supply | 1.62 to 1.98 V |
 | tankp, tankn | analog | tank nodes, to the coil ends |
 | vtune | input | fine tuning, 0.2 to 1.6 V, higher is faster |
-| iref | input | 100 uA reference current into the tail DAC |
+| iref | input | 100 uA reference current into the tail DAC and the varactor bias |
 | range | input | 1 selects range A, 0 range B |
 | b0 to b4 | input | bank code, 0 is the highest frequency of a range |
 | t0 to t3 | input | tail code, 15 is full scale, 16/3 of iref a unit (7.8 mA at tt from an .op of the tail cell with its output at 0.75 V, schematic); the calibrated code of each band is tabulated in the datasheet |
