@@ -10,8 +10,9 @@ rsupply supply vdd 0.2
 iref vdd iref 100u
 rref vdd iref 1meg
 
-* vbias and vlow stand in for the bias cell's follower (about 1.1 V from a few
-* hundred ohm) and the vlow divider below it, with their 0.8 pF taps
+* vbias and vlow stand in for the bias cell's follower (0.92 to 1.17 V over the
+* corners, 1.1 V here, from a few hundred ohm) and the vlow divider below it, with
+* their 0.8 pF taps; vbias only supplies the tail's code inverters here
 vbiassrc biassrc 0 1.1
 rbias biassrc vbias 300
 cbias vbias 0 0.8p

@@ -461,7 +461,7 @@ vbias follower
 
 With vgate on the bias cell, vbias still came from the divider at 0.7 vdd, and range B's pushing missed the row on the schematic: +26.3 MHz/V at tt, +24.8 at ss_hot, +21.9 at ss_cold and +23.4 at ff_cold (range A +0.8 to +3.6). Copies with vbias held at its value at the corner's own supply read +2.9, -2.1, -3.4 and +1.8 MHz/V in range B, so the off switch nodes on vbias made most of it. The extracted core before the follower read +13.2 at tt, +10.3 at ss_hot and +12.2 at ff_cold in range B and +4.7, +1.2 and +3.5 in range A (pushing bench, extracted core).
 
-vbias now comes from a source follower in the bias cell. A 21 uA leg of the bias cell's mirror feeds a diode-connected replica on a 48 um res_high_po, and the follower, three replica fingers, puts vbias near the resistor's top at the replica's current density within a factor of two. Both are native nfet_03v3_nvt, because their threshold near 0 V leaves the follower's gate below the supply with its source at 1.0 to 1.25 V. The follower's output resistance of a few hundred ohm holds vbias through a code change better than the divider's 4.2 kohm tap did, and the divider's lower part still sets vlow. In the pushing bench's runs at tt, range A, vbias reads 1.0637 V at 1.8 V and 1.0767 V at 1.9 V, 130 mV/V against the divider's 700 mV/V.
+vbias now comes from a source follower in the bias cell. A 21 uA leg of the bias cell's mirror feeds a diode-connected replica on a 48 um res_high_po, and the follower, three replica fingers, puts vbias near the resistor's top. The follower carries the vlow divider's 153 to 159 uA, about 5.2 uA/um against the replica's 2.1 uA/um, so vbias sits 7 to 73 mV above the resistor's top: 1.064 V at tt, 1.173 V at ss_hot, 1.107 V at ss_cold and 0.920 V at ff_cold (.op of copies of the bias bench's deck at each corner, supply held, extracted core, 2026-12-25). Both are native nfet_03v3_nvt, because their threshold near 0 V leaves the follower's gate below the supply, 0.40 V under it at its closest (ss_cold, 1.62 V). The follower's output resistance of a few hundred ohm holds vbias through a code change better than the divider's 4.2 kohm tap did, and the divider's lower part still sets vlow. In the pushing bench's runs at tt, range A, vbias reads 1.0637 V at 1.8 V and 1.0767 V at 1.9 V, 130 mV/V against the divider's 700 mV/V.
 
 Preset vgate
 ------------

@@ -2,8 +2,8 @@
 
 .subckt slitank_bank tankp tankn range b0 b1 b2 b3 b4 vbias vlow vdd vss
 
-* vlow divider below vbias, which the bias cell's follower drives: 0.036 of vbias,
-* about 170 uA at tt, the follower's load, which sets its gate-source voltage
+* vlow divider below vbias, which the bias cell's follower drives: 0.039 of vbias,
+* about 160 uA at tt, the follower's load, which sets its gate-source voltage
 xrbot vbias vlow vss sky130_fd_pr__res_high_po_0p35 l=5.535
 * the pull-downs and the inverters' nmos sit on vlow, because an on switch's
 * channel swings up to 17 mV either side of its pull-down's source, and from vss

@@ -56,19 +56,21 @@ xrf9 rf9 vgate vss sky130_fd_pr__res_high_po_0p35 l=50
 xcf vgate vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 m=9 mf=9
 
 * vbias: the reference's mirror into a native replica diode on a resistor sets the
-* follower's gate, and the follower, at the replica's current density, puts vbias
-* near the resistor's top; 1/gm of the follower, a few hundred ohm, holds vbias
-* through a code change as the old 4.2 kohm divider tap did
-* vbias leg: 6 fingers of 4 um at L = 2 um, about 21 uA; no cascode, since vbg
-* sits 0.37 V under the supply at ss_hot and 1.62 V, and L = 2 um instead keeps
-* its output conductance low
+* follower's gate, and the follower puts vbias near the resistor's top; 1/gm of the
+* follower, a few hundred ohm, holds vbias through a code change better than the
+* old 4.2 kohm divider tap did
+* vbias leg: 6 fingers of 4 um at L = 2 um, 20 to 21 uA at the four corners; no
+* cascode, since vbg sits only 0.40 V under the supply at ss_cold and 0.44 V at
+* ss_hot (both 1.62 V), and L = 2 um instead keeps its output conductance low
 xm6 vbg n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6
 * replica of the follower: native 3.3 V nfet, whose threshold near 0 V leaves the
 * gate under the supply; 0.5 um is the length its models cover at 10 um fingers
 xrepb vbg vbg xg vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 nf=1
-* about 48 kohm: 21 uA puts vbias near 1.25 V at ss_hot and 1.0 V at ff_cold
+* 49 kohm at tt (42 at ff_cold, 55 at ss_hot): 21 uA puts its top at 1.13 V at
+* ss_hot and 0.85 V at ff_cold, and vbias at 1.17 and 0.92 V
 xrg xg vss vss sky130_fd_pr__res_high_po_0p35 l=48
-* follower: three replica fingers, about 4 uA/um into the vlow divider's 130 to
-* 170 uA, the replica's density within a factor of two
+* follower: three replica fingers into the vlow divider's 153 to 159 uA, about
+* 5.2 uA/um against the replica's 2.1, so vbias sits 7 to 73 mV above the
+* resistor's top; the rows that vbias moves (stress, pushing, code_settle) hold
 xfol vdd vbg vbias vss sky130_fd_pr__nfet_03v3_nvt w=30 l=0.5 nf=3
 .ends slitank_bias
