@@ -127,7 +127,7 @@ The two runs share their settling, so their difference settles long before eithe
 
 The poly resistors' share of vn is counted as in the tank's term. Their .noise sources are switched off, and each resistor k adds 4kT G_k H_k^2. H_k is the transfer of a test current across it to v(gatecm), from a one-point .ac at 1 MHz, and G_k is the fall of the admittance across it when its AC resistance alone goes to 1e15 ohm, at the temperature the simulator gives it. The bench prints the poly noise that .noise gave as a share of that sum (gate_poly_seen_pct), and the number of resistors whose own .noise contribution lies within 2% of theirs (gate_poly_matched). Both runs below read 100% and all 62 resistors.
 
-In the schematic run at tt, b16's vn of 10.94 nV/rtHz split into 9.64 nV/rtHz from the two gate resistors, 2.22 nV/rtHz from the bias cell's filter and about 4.7 nV/rtHz from the devices. Most of the last is flicker noise of the tail's reference diode (3.5 nV/rtHz) and of the bias cell's sink (2.8 nV/rtHz), which the filter passes at 30 times down (per-device summary of a hand copy of the deck). vgate's own noise at the gates is therefore about 5.2 nV/rtHz at tt, against the 5 nV/rtHz that the bias cell is budgeted.
+In the schematic run at tt, b16's vn of 10.94 nV/rtHz split into 9.64 nV/rtHz from the two gate resistors, 2.22 nV/rtHz from the bias cell's filter and about 4.7 nV/rtHz from the devices. Most of the last is flicker noise of the tail's reference diode (3.5 nV/rtHz) and of the bias cell's sink (2.8 nV/rtHz), which the filter passes at 30 times down (per-device summary of a hand copy of the deck). vgate's own noise at the gates is therefore about 5.2 nV/rtHz at tt, against the 5 nV/rtHz that the bias cell is budgeted. On the extracted core, .noise of vgate itself at the same operating point reads 5.78 nV/rtHz at tt, 5.06 at ss_hot, 5.01 at ss_cold and 6.71 at ff_cold, of which the resistors' thermal noise gives 3.44 (tt) and 3.16 nV/rtHz (ff_cold) and the devices the rest (copies of the noise bench's b16 deck from ``make test`` in a fresh clone, 2026-12-25). The budget is missed at every corner and stands in ``signoff/pending`` as vgate_noise; the phase_noise row it serves is met. ff_cold, the worst, takes low R and C, which raise the filter's corner, and there the devices give the most.
 
 The table gives the bench's figures on the drawn core with the bias cell and the vbias follower (``signoff sim signoff/slitank.toml noise`` at each corner, extracted core, finger-merged). On the extracted core Kg at the hold voltage is 0.84 (B) and 0.85 (A) of the kvco bench's local gain over 0.45 to 0.65 V at tt. The schematic runs before the drawing read -113.37 dBc/Hz for range B code 16 at tt and -113.64 at ss_hot, with Kg of -228.0 and -192.2 MHz/V, because the schematic has none of the drawn core's wiring capacitance.
 

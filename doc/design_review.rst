@@ -103,9 +103,9 @@ The plan was reviewed against the specification before design work began, by han
      - None in the oscillator, because every row is met and the curve depends on where the varactor gates sit (vbias). The datasheet gives Kvco against vtune at codes 0, 16 and 31 of each range and asks the PLL to hold vtune between about 0.3 and 1.0 V after band selection.
      - ``make plots`` (record ``doc/records/kvco_tt.txt``); kvco bench at every corner for the average.
    * - SR6
-     - vgate's supply dependence, between the corner's supply and 0.1 V inside, at ss_hot and ss_cold. At 1.62 V the replica leg's cascode sits in triode with about 0.09 V across it, so vgate moves by 66.0 mV/V at ss_hot and 49.4 mV/V at ss_cold against a budget of 20 mV/V (21.5 at tt, 16.0 at ff_cold; copies of the bias bench's deck, extracted core). vgate's own noise at 1 MHz read about 5.2 nV/rtHz at tt on the schematic against 5 nV/rtHz.
+     - vgate's supply dependence, between the corner's supply and 0.1 V inside, at ss_hot and ss_cold. At 1.62 V the replica leg's cascode sits in triode with about 0.09 V across it, so vgate moves by 66.0 mV/V at ss_hot and 49.4 mV/V at ss_cold against a budget of 20 mV/V (21.5 at tt, 16.0 at ff_cold; copies of the bias bench's deck, extracted core). vgate's own noise at 1 MHz read about 5.2 nV/rtHz at tt on the schematic, and on the extracted core 5.78 at tt, 5.06 at ss_hot, 5.01 at ss_cold and 6.71 nV/rtHz at ff_cold (.noise of vgate on copies of the noise bench's range B code 16 deck), against 5 nV/rtHz.
      - low
-     - None. The budgets serve the pushing and phase-noise rows, and both are met at every corner with margin (pushing at most +4.61 MHz/V against 20, phase noise at the hold voltage at most -116.17 dBc/Hz against -110). The vgate term is estimated at about -8.5 MHz/V in range B at the slow corners, where the other terms offset it. More cascode headroom would need a lower vgate, which the C-V centre fixes.
+     - None in this design; both budgets stand as unmet figures in ``signoff/pending`` (vgate_supply, vgate_noise). The budgets serve the pushing and phase-noise rows, and both are met at every corner with margin (pushing at most +4.61 MHz/V against 20, phase noise at the hold voltage at most -116.17 dBc/Hz against -110). The vgate term is estimated at about -8.5 MHz/V in range B at the slow corners, where the other terms offset it. More cascode headroom would need a lower vgate, which the C-V centre fixes. A larger filter capacitor would bring the noise under its budget, at the cost of vgate_settle (58 us at worst against 100).
      - pushing bench and noise bench at every corner; the figures in the design notes, Varactor bias.
    * - DR14
      - Range A at ss_hot, target 2.5 GHz. A search that keeps the highest bank code whose count reaches the target locks up to one whole bank step below the hold voltage, outside 0.35 to 0.75 V, because the varactor's travel from 0.35 to 0.55 V exceeds a bank step by only 0.5 count there (model of the first drawn core).
