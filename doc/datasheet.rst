@@ -535,7 +535,7 @@ The specification sets 19 mW at tt only. Power follows the supply, because the t
 Varactor bias
 -------------
 
-The varactor gates sit on vgate, which a bias cell derives from iref. A replica of the varactor device on a centre resistor holds the varactor's C-V step at a fixed tune voltage over process, supply and temperature, so the PLL can hold vtune at 0.55 V during band selection and find the same local gain at every corner. The bias cell also drives vbias, the off switch nodes' bias, from a follower that does not follow the supply. vgate is filtered with a corner near 30 kHz, so it settles within 58 us of the supply ramp. A band-select search must start no earlier than 100 us after the supply and iref are up.
+The varactor gates sit on vgate, which a bias cell derives from iref. A replica of the varactor device on a centre resistor holds the varactor's C-V step at a fixed tune voltage over process, supply and temperature, so the PLL can hold vtune at 0.55 V during band selection and find the same local gain at every corner. The bias cell also drives vbias, the off switch nodes' bias, from a follower that does not follow the supply. vgate is filtered with a corner near 30 kHz, so it settles within 58 us of the supply ramp. A band-select search must start no earlier than 100 us after the supply and iref are up. vgate's own noise at 1 MHz reads 5.01 to 6.71 nV/rtHz over the corners, and it moves with the supply by 16.0 to 66.0 mV/V (most at ss_hot, 1.62 V), both above the bias cell's budgets of 5 nV/rtHz and 20 mV/V (copies of the noise and bias benches' decks, extracted core, design notes); the phase noise and the pushing below include their effect.
 
 .. list-table::
    :header-rows: 1

@@ -51,7 +51,7 @@ The figures below come from `.ci/run` in a fresh clone with an empty HOME on 202
 | pushing at code 16 and 0.55 V, range A and B (MHz/V) | -20 to 20 | +3.02, +4.61 | -0.38, +0.94 | -0.54, +3.66 | +2.06, +4.52 | pushing, extracted |
 | bandsel_search, bandsel_reset, bandsel_route, bandsel_setup, bandsel_hold | | | | | | not built, pending |
 
-The tuning rows take the worse of the full-scale and the calibrated tail at each corner. code_settle, calibration_reach, range_node, stress, varactor_centre, vgate_settle and pushing are the project's own rows, beyond the specification's. The pushing row runs each range at bank code 16 and vtune 0.55 V (the PLL's hold voltage), with the tail code calibrated at the corner's supply and held, from that supply to 0.1 V inside the supply range. The phase-noise figure is a Leeson estimate from a small-signal .noise run and the tank's Q, with the varactor gates' frequency noise added at the hold voltage. The local gain at the hold voltage (0.45 to 0.65 V, bank code 16, calibrated tail) is 116 and 180 MHz/V (ranges A and B) at tt, 93 and 154 at ss_hot, 108 and 197 at ss_cold and 130 and 201 at ff_cold (kvco bench, extracted, same run). The crossings of the specification's ranges (`make crossings`, extracted core with the varactor bias) meet every row but power, which reads 20.20 mW at ff with 1.98 V, -40 C and high R and C against the 19 mW the specification sets at typical. It stands in `signoff/pending`.
+The tuning rows take the worse of the full-scale and the calibrated tail at each corner. code_settle, calibration_reach, range_node, stress, varactor_centre, vgate_settle and pushing are the project's own rows, beyond the specification's. The pushing row runs each range at bank code 16 and vtune 0.55 V (the PLL's hold voltage), with the tail code calibrated at the corner's supply and held, from that supply to 0.1 V inside the supply range. The phase-noise figure is a Leeson estimate from a small-signal .noise run and the tank's Q, with the varactor gates' frequency noise added at the hold voltage. The local gain at the hold voltage (0.45 to 0.65 V, bank code 16, calibrated tail) is 116 and 180 MHz/V (ranges A and B) at tt, 93 and 154 at ss_hot, 108 and 197 at ss_cold and 130 and 201 at ff_cold (kvco bench, extracted, same run). The crossings of the specification's ranges (`make crossings`, extracted core with the varactor bias) meet every row but power, which reads 20.20 mW at ff with 1.98 V, -40 C and high R and C against the 19 mW the specification sets at typical. It stands in `signoff/pending`. Two budgets that the architecture sets for the varactor bias are missed on the extracted core and stand there too: vgate's own noise at 1 MHz reads 5.01 to 6.71 nV/rtHz against 5, and its supply dependence up to 66 mV/V (ss_hot) against 20 (copies of the noise and bias benches' decks, see the design notes, Varactor gates' frequency noise and Varactor bias). The phase-noise and pushing rows that they serve are met.
 
 The drawn core passes DRC (Magic and KLayout) and LVS, and its LEF is true of the layout, all in `signoff run signoff/slitank_core.toml`. It measures 252.5 x 324.8 um with the varactor bias.
 
