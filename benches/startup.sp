@@ -3,7 +3,7 @@ startup: full-scale tail from the 1 ns supply ramp, worst tank of each range
 .include fixture.spice
 
 .param ramp=1 t0=1 t1=1 t2=1 t3=1
-* kick once the tail current is up
+* kick at 5 ns, while the tail current is still rising
 .param kick=100u tkick=5n
 
 .control

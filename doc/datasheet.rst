@@ -60,7 +60,7 @@ Operating conditions
    * - tank rails
      - 0.031 ohm in series with each coil end, computed from the drawn rails
    * - reference
-     - 100 uA into iref
+     - 100 uA into iref, from a current source with 1 Mohm or more that is up by the end of the supply ramp, with no capacitance added at iref
    * - load
      - the divider's latch clock input, two CML latches with 6 um clock pairs and 15 fF of wire a phase
    * - tune voltage
@@ -369,7 +369,7 @@ At tail code 1 the oscillation decays in both ranges.
 Start-up
 --------
 
-From a 1 ns supply ramp at full-scale tail, the tank reaches 90 % of its final amplitude in 13.2 ns (range A code 31) and 12.3 ns (range B code 0) at tt (``make plots``, record ``doc/records/startup_tt.txt``), and in at most 16.4 ns at ss_hot and ss_cold (startup bench). A 100 uA differential kick at 5 ns starts the bench. The range-pair switch node is at most 0.041 V 5 ns after the ramp at the four corners, and 0.068 V at ss with low R and C (``make crossings``).
+From a 1 ns supply ramp at full-scale tail, the tank reaches 90 % of its final amplitude in 13.2 ns (range A code 31) and 12.3 ns (range B code 0) at tt (``make plots``, record ``doc/records/startup_tt.txt``), and in at most 16.4 ns at ss_hot and ss_cold (startup bench). A 100 uA differential kick at 5 ns starts the bench. The tail mirror's gates charge from iref alone, so the tail current is still rising at 5 ns, and capacitance added at iref delays start-up. With 0.2 pF at iref and the kick at the end of the ramp, start-up at ss_hot with mismatch fails the 20 ns limit (copies of the startup bench's deck, extracted core, mismatch seeds 1 to 4). The range-pair switch node is at most 0.041 V 5 ns after the ramp at the four corners, and 0.068 V at ss with low R and C (``make crossings``).
 
 .. image:: plots/startup_tt.png
    :alt: start-up envelope at tt

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by hand calculation only. A second reading of the plan raised two more cases (SR1, SR2). The layout and model plan was reviewed once the whole circuit ran on the schematic (DR10 to DR13), the stress bench raised one more case (SR3), the crossings one more (SR4), the datasheet's Kvco curve one more (SR5), the bias bench one more (SR6), and the plan for the varactor bias and the band-select search nine more (DR14 to DR22), which were reviewed by hand calculation and against runs of the first drawn core at the hold voltage. Each case below was worked through the plan, and each holds a fix and the bench or part that covers it. Where that part is not built yet, the case stands on the pending list (``signoff/pending``).
+The plan was reviewed against the specification before design work began, by hand calculation only. A second reading of the plan raised two more cases (SR1, SR2). The layout and model plan was reviewed once the whole circuit ran on the schematic (DR10 to DR13), the stress bench raised one more case (SR3), the crossings one more (SR4), the datasheet's Kvco curve one more (SR5), the bias bench one more (SR6), and the plan for the varactor bias and the band-select search nine more (DR14 to DR22), which were reviewed by hand calculation and against runs of the first drawn core at the hold voltage, and a start-up run with capacitance added at iref one more (SR7). Each case below was worked through the plan, and each holds a fix and the bench or part that covers it. Where that part is not built yet, the case stands on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed against the specification before design work began, by han
    * - DR1
      - Start-up at ss_hot, range A, code 31, full-scale tail. The supply ramp couples on-state switch nodes up through their MIMs, and the 20 kohm off-state bias alone takes 20 to 60 ns to pull them down, so the tank starts in the wrong band and t90 exceeds 20 ns.
      - high
-     - An nfet_01v8 pull-down on every switch node, gated by its control bit (6 um on the range pair, 1 um on bits 3 and 4, minimum below). res_high_po sets the off-state bias only. t90 is the last entry of the envelope into +/-10 % of its final mean, with the kick after the tail current is up.
+     - An nfet_01v8 pull-down on every switch node, gated by its control bit (6 um on the range pair, 1 um on bits 3 and 4, minimum below). res_high_po sets the off-state bias only. t90 is the last entry of the envelope into +/-10 % of its final mean, with the kick at 5 ns.
      - startup bench at every corner (row startup), which also prints the range-pair switch-node voltage 5 ns after the ramp (project row range_node, at most 0.1 V); whole bench (rows oscillates, oscillates_typ).
    * - DR2
      - gm_margin at ss_hot, range A code 31: a 64 um pair gives a ratio of about 2.0 before mismatch.
@@ -55,7 +55,7 @@ The plan was reviewed against the specification before design work began, by han
    * - DR9
      - A kick at the end of the ramp decays before the tail current is up.
      - low
-     - The kick comes at 5 ns, after the tail current has risen. t90 still counts from the ramp.
+     - The kick comes at 5 ns, while the tail current is still rising. t90 still counts from the ramp. The bias line's 4 ns settling budget is not met, and the startup row is met all the same.
      - startup bench at every corner.
    * - SR1
      - kvco ran at full-scale tail only. At the calibrated swing (0.45 to 0.6 V) the varactor channel is on for more of the cycle, so the gain in operation is higher than at full scale and could pass 120 MHz/V in range B at ff_cold.
@@ -107,6 +107,11 @@ The plan was reviewed against the specification before design work began, by han
      - low
      - None in this design; both budgets stand as unmet figures in ``signoff/pending`` (vgate_supply, vgate_noise). The budgets serve the pushing and phase-noise rows, and both are met at every corner with margin (pushing at most +4.61 MHz/V against 20, phase noise at the hold voltage at most -116.17 dBc/Hz against -110). The vgate term is estimated at about -8.5 MHz/V in range B at the slow corners, where the other terms offset it. More cascode headroom would need a lower vgate, which the C-V centre fixes. A larger filter capacitor would bring the noise under its budget, at the cost of vgate_settle (58 us at worst against 100).
      - pushing bench and noise bench at every corner; the figures in the design notes, Varactor bias.
+   * - SR7
+     - 0.2 pF at iref, ss_hot, mismatch, kick at the end of the ramp. The tail gates charge later and t90 exceeds 20 ns.
+     - low
+     - None in the circuit. The datasheet's reference adds no capacitance at iref.
+     - startup bench at every corner.
    * - DR14
      - Range A at ss_hot, target 2.5 GHz. A search that keeps the highest bank code whose count reaches the target locks up to one whole bank step below the hold voltage, outside 0.35 to 0.75 V, because the varactor's travel from 0.35 to 0.55 V exceeds a bank step by only 0.5 count there (model of the first drawn core).
      - high

@@ -64,7 +64,7 @@ The drawn core passes DRC (Magic and KLayout) and LVS, and its LEF is true of th
 | vdd, vss | supply | 1.62 to 1.98 V |
 | tankp, tankn | analog | tank nodes, to the coil ends |
 | vtune | input | fine tuning, 0.2 to 1.6 V, higher is faster |
-| iref | input | 100 uA reference current into the tail DAC and the varactor bias |
+| iref | input | 100 uA reference current into the tail DAC and the varactor bias, with no capacitance added at the pin |
 | range | input | 1 selects range A, 0 range B |
 | b0 to b4 | input | bank code, 0 is the highest frequency of a range |
 | t0 to t3 | input | tail code, 15 is full scale, 16/3 of iref a unit (7.8 mA at tt from an .op of the tail cell with its output at 0.75 V, schematic); the calibrated code of each band is tabulated in the datasheet |
