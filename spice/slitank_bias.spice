@@ -5,7 +5,8 @@
 
 .subckt slitank_bias vgate vbias iref vdd vss
 * sink: a copy of the reference diode (3 fingers, 100 uA), its gate on iref; kept
-* small because iref alone charges the tail DAC's gates, still rising 5 ns after the ramp
+* small because its gate loads iref, which alone charges the tail DAC's gates and
+* is still rising 5 ns after the ramp
 xsink ns iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 nf=3
 * sink cascode on iref too: lvt and wide, so ns sits about 0.45 V below iref and
 * the sink keeps its drain voltage while nc follows the supply
